@@ -1,0 +1,41 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := vco saff tspc xor dac_array clkbuf
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlist rtl test staircase signoff clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is read back for the marks it leaves
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+	@! grep -qiE 'symbol not found|unresolved|\?[0-9]' $@ build/xschem/$*.log || { echo "netlist of $* is incomplete"; exit 1; }
+
+rtl: build/encoder.vvp
+
+build/encoder.vvp: rtl/encoder.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# converter at the typical corner, prints the staircase
+staircase: all
+	signoff sim signoff/adc.toml converter --corner tt
+
+signoff: all
+	signoff run signoff/adc.toml
+
+clean:
+	rm -rf build
