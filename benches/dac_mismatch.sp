@@ -11,8 +11,8 @@ RSN inn_src INN 25
 IREF VDD IREF 664u
 
 * coarse and fine VCO bias diodes
-XPC IBC IBC VDD VDD sg13_lv_pmos w=16u l=0.13u ng=1 m=1
-XPF IBF IBF VDD VDD sg13_lv_pmos w=16u l=0.13u ng=1 m=1
+XPC IBC IBC VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+XPF IBF IBF VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1
 
 * switch gates: P units 1 to 6 low, N units high, so all but unit 0 sink from RESN
 VC0 C0 0 {vdd}

@@ -14,8 +14,8 @@ RSN inn_src INN 25
 IREF VDD IREF 664u
 
 * coarse and fine VCO bias diodes
-XPC IBC IBC VDD VDD sg13_lv_pmos w=16u l=0.13u ng=1 m=1
-XPF IBF IBF VDD VDD sg13_lv_pmos w=16u l=0.13u ng=1 m=1
+XPC IBC IBC VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+XPF IBF IBF VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1
 
 * fine VCO gates
 CLP RESP 0 30f

@@ -69,18 +69,18 @@ C {lab_pin.sym} 130 -300 0 0 {name=l14 lab=CB0}
 C {lab_pin.sym} 170 -270 0 1 {name=l15 lab=nc0}
 C {lab_pin.sym} 170 -300 0 1 {name=l16 lab=VSS}
 T {W=8u: 20 mV drop at slow} 90 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MCASC0 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MCASC0 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l17 lab=nc0}
 C {lab_pin.sym} -20 -150 0 0 {name=l18 lab=IREF}
 C {lab_pin.sym} 20 -120 0 1 {name=l19 lab=ns0}
 C {lab_pin.sym} 20 -150 0 1 {name=l20 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} -60 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSINK0 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} -60 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSINK0 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=ns0}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l24 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} -60 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} -60 40 0 0 0.15 0.15 {}
 C {capa.sym} 150 -150 0 0 {name=CNC0 m=1 value=3f}
 C {lab_pin.sym} 150 -180 0 0 {name=l25 lab=nc0}
 C {lab_pin.sym} 150 -120 0 0 {name=l26 lab=VSS}
@@ -97,18 +97,18 @@ C {lab_pin.sym} 430 -300 0 0 {name=l32 lab=CB1}
 C {lab_pin.sym} 470 -270 0 1 {name=l33 lab=nc1}
 C {lab_pin.sym} 470 -300 0 1 {name=l34 lab=VSS}
 T {W=8u: 20 mV drop at slow} 390 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=MCASC1 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=MCASC1 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l35 lab=nc1}
 C {lab_pin.sym} 280 -150 0 0 {name=l36 lab=IREF}
 C {lab_pin.sym} 320 -120 0 1 {name=l37 lab=ns1}
 C {lab_pin.sym} 320 -150 0 1 {name=l38 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 240 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MSINK1 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 240 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MSINK1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l39 lab=ns1}
 C {lab_pin.sym} 280 0 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 320 30 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 320 0 0 1 {name=l42 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 240 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 240 40 0 0 0.15 0.15 {}
 C {capa.sym} 450 -150 0 0 {name=CNC1 m=1 value=3f}
 C {lab_pin.sym} 450 -180 0 0 {name=l43 lab=nc1}
 C {lab_pin.sym} 450 -120 0 0 {name=l44 lab=VSS}
@@ -125,18 +125,18 @@ C {lab_pin.sym} 730 -300 0 0 {name=l50 lab=CB2}
 C {lab_pin.sym} 770 -270 0 1 {name=l51 lab=nc2}
 C {lab_pin.sym} 770 -300 0 1 {name=l52 lab=VSS}
 T {W=8u: 20 mV drop at slow} 690 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MCASC2 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MCASC2 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l53 lab=nc2}
 C {lab_pin.sym} 580 -150 0 0 {name=l54 lab=IREF}
 C {lab_pin.sym} 620 -120 0 1 {name=l55 lab=ns2}
 C {lab_pin.sym} 620 -150 0 1 {name=l56 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 540 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MSINK2 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 540 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MSINK2 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l57 lab=ns2}
 C {lab_pin.sym} 580 0 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 620 30 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l60 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 540 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 540 40 0 0 0.15 0.15 {}
 C {capa.sym} 750 -150 0 0 {name=CNC2 m=1 value=3f}
 C {lab_pin.sym} 750 -180 0 0 {name=l61 lab=nc2}
 C {lab_pin.sym} 750 -120 0 0 {name=l62 lab=VSS}
@@ -153,18 +153,18 @@ C {lab_pin.sym} 1030 -300 0 0 {name=l68 lab=CB3}
 C {lab_pin.sym} 1070 -270 0 1 {name=l69 lab=nc3}
 C {lab_pin.sym} 1070 -300 0 1 {name=l70 lab=VSS}
 T {W=8u: 20 mV drop at slow} 990 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MCASC3 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MCASC3 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 1 {name=l71 lab=nc3}
 C {lab_pin.sym} 880 -150 0 0 {name=l72 lab=IREF}
 C {lab_pin.sym} 920 -120 0 1 {name=l73 lab=ns3}
 C {lab_pin.sym} 920 -150 0 1 {name=l74 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 840 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MSINK3 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 840 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MSINK3 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l75 lab=ns3}
 C {lab_pin.sym} 880 0 0 0 {name=l76 lab=vbn}
 C {lab_pin.sym} 920 30 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l78 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 840 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 840 40 0 0 0.15 0.15 {}
 C {capa.sym} 1050 -150 0 0 {name=CNC3 m=1 value=3f}
 C {lab_pin.sym} 1050 -180 0 0 {name=l79 lab=nc3}
 C {lab_pin.sym} 1050 -120 0 0 {name=l80 lab=VSS}
@@ -181,18 +181,18 @@ C {lab_pin.sym} 1330 -300 0 0 {name=l86 lab=CB4}
 C {lab_pin.sym} 1370 -270 0 1 {name=l87 lab=nc4}
 C {lab_pin.sym} 1370 -300 0 1 {name=l88 lab=VSS}
 T {W=8u: 20 mV drop at slow} 1290 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=MCASC4 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=MCASC4 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 1 {name=l89 lab=nc4}
 C {lab_pin.sym} 1180 -150 0 0 {name=l90 lab=IREF}
 C {lab_pin.sym} 1220 -120 0 1 {name=l91 lab=ns4}
 C {lab_pin.sym} 1220 -150 0 1 {name=l92 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 1140 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSINK4 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 1140 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSINK4 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l93 lab=ns4}
 C {lab_pin.sym} 1180 0 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 1220 30 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l96 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 1140 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 1140 40 0 0 0.15 0.15 {}
 C {capa.sym} 1350 -150 0 0 {name=CNC4 m=1 value=3f}
 C {lab_pin.sym} 1350 -180 0 0 {name=l97 lab=nc4}
 C {lab_pin.sym} 1350 -120 0 0 {name=l98 lab=VSS}
@@ -209,18 +209,18 @@ C {lab_pin.sym} 1630 -300 0 0 {name=l104 lab=CB5}
 C {lab_pin.sym} 1670 -270 0 1 {name=l105 lab=nc5}
 C {lab_pin.sym} 1670 -300 0 1 {name=l106 lab=VSS}
 T {W=8u: 20 mV drop at slow} 1590 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MCASC5 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MCASC5 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -180 0 1 {name=l107 lab=nc5}
 C {lab_pin.sym} 1480 -150 0 0 {name=l108 lab=IREF}
 C {lab_pin.sym} 1520 -120 0 1 {name=l109 lab=ns5}
 C {lab_pin.sym} 1520 -150 0 1 {name=l110 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 1440 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MSINK5 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 1440 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MSINK5 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l111 lab=ns5}
 C {lab_pin.sym} 1480 0 0 0 {name=l112 lab=vbn}
 C {lab_pin.sym} 1520 30 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l114 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 1440 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 1440 40 0 0 0.15 0.15 {}
 C {capa.sym} 1650 -150 0 0 {name=CNC5 m=1 value=3f}
 C {lab_pin.sym} 1650 -180 0 0 {name=l115 lab=nc5}
 C {lab_pin.sym} 1650 -120 0 0 {name=l116 lab=VSS}
@@ -237,18 +237,18 @@ C {lab_pin.sym} 1930 -300 0 0 {name=l122 lab=CB6}
 C {lab_pin.sym} 1970 -270 0 1 {name=l123 lab=nc6}
 C {lab_pin.sym} 1970 -300 0 1 {name=l124 lab=VSS}
 T {W=8u: 20 mV drop at slow} 1890 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -150 0 0 {name=MCASC6 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -150 0 0 {name=MCASC6 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l125 lab=nc6}
 C {lab_pin.sym} 1780 -150 0 0 {name=l126 lab=IREF}
 C {lab_pin.sym} 1820 -120 0 1 {name=l127 lab=ns6}
 C {lab_pin.sym} 1820 -150 0 1 {name=l128 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 1740 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MSINK6 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 1740 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MSINK6 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l129 lab=ns6}
 C {lab_pin.sym} 1780 0 0 0 {name=l130 lab=vbn}
 C {lab_pin.sym} 1820 30 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l132 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 1740 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 1740 40 0 0 0.15 0.15 {}
 C {capa.sym} 1950 -150 0 0 {name=CNC6 m=1 value=3f}
 C {lab_pin.sym} 1950 -180 0 0 {name=l133 lab=nc6}
 C {lab_pin.sym} 1950 -120 0 0 {name=l134 lab=VSS}
@@ -265,18 +265,18 @@ C {lab_pin.sym} 2230 -300 0 0 {name=l140 lab=CB7}
 C {lab_pin.sym} 2270 -270 0 1 {name=l141 lab=nc7}
 C {lab_pin.sym} 2270 -300 0 1 {name=l142 lab=VSS}
 T {W=8u: 20 mV drop at slow} 2190 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -150 0 0 {name=MCASC7 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -150 0 0 {name=MCASC7 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -180 0 1 {name=l143 lab=nc7}
 C {lab_pin.sym} 2080 -150 0 0 {name=l144 lab=IREF}
 C {lab_pin.sym} 2120 -120 0 1 {name=l145 lab=ns7}
 C {lab_pin.sym} 2120 -150 0 1 {name=l146 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 2040 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MSINK7 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 2040 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MSINK7 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l147 lab=ns7}
 C {lab_pin.sym} 2080 0 0 0 {name=l148 lab=vbn}
 C {lab_pin.sym} 2120 30 0 1 {name=l149 lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=l150 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 2040 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 2040 40 0 0 0.15 0.15 {}
 C {capa.sym} 2250 -150 0 0 {name=CNC7 m=1 value=3f}
 C {lab_pin.sym} 2250 -180 0 0 {name=l151 lab=nc7}
 C {lab_pin.sym} 2250 -120 0 0 {name=l152 lab=VSS}
@@ -293,18 +293,18 @@ C {lab_pin.sym} 2530 -300 0 0 {name=l158 lab=CB8}
 C {lab_pin.sym} 2570 -270 0 1 {name=l159 lab=nc8}
 C {lab_pin.sym} 2570 -300 0 1 {name=l160 lab=VSS}
 T {W=8u: 20 mV drop at slow} 2490 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -150 0 0 {name=MCASC8 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -150 0 0 {name=MCASC8 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -180 0 1 {name=l161 lab=nc8}
 C {lab_pin.sym} 2380 -150 0 0 {name=l162 lab=IREF}
 C {lab_pin.sym} 2420 -120 0 1 {name=l163 lab=ns8}
 C {lab_pin.sym} 2420 -150 0 1 {name=l164 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 2340 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MSINK8 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 2340 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MSINK8 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l165 lab=ns8}
 C {lab_pin.sym} 2380 0 0 0 {name=l166 lab=vbn}
 C {lab_pin.sym} 2420 30 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 2420 0 0 1 {name=l168 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 2340 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 2340 40 0 0 0.15 0.15 {}
 C {capa.sym} 2550 -150 0 0 {name=CNC8 m=1 value=3f}
 C {lab_pin.sym} 2550 -180 0 0 {name=l169 lab=nc8}
 C {lab_pin.sym} 2550 -120 0 0 {name=l170 lab=VSS}
@@ -321,18 +321,18 @@ C {lab_pin.sym} 2830 -300 0 0 {name=l176 lab=CB9}
 C {lab_pin.sym} 2870 -270 0 1 {name=l177 lab=nc9}
 C {lab_pin.sym} 2870 -300 0 1 {name=l178 lab=VSS}
 T {W=8u: 20 mV drop at slow} 2790 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -150 0 0 {name=MCASC9 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -150 0 0 {name=MCASC9 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -180 0 1 {name=l179 lab=nc9}
 C {lab_pin.sym} 2680 -150 0 0 {name=l180 lab=IREF}
 C {lab_pin.sym} 2720 -120 0 1 {name=l181 lab=ns9}
 C {lab_pin.sym} 2720 -150 0 1 {name=l182 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 2640 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MSINK9 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 2640 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MSINK9 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=l183 lab=ns9}
 C {lab_pin.sym} 2680 0 0 0 {name=l184 lab=vbn}
 C {lab_pin.sym} 2720 30 0 1 {name=l185 lab=VSS}
 C {lab_pin.sym} 2720 0 0 1 {name=l186 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 2640 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 2640 40 0 0 0.15 0.15 {}
 C {capa.sym} 2850 -150 0 0 {name=CNC9 m=1 value=3f}
 C {lab_pin.sym} 2850 -180 0 0 {name=l187 lab=nc9}
 C {lab_pin.sym} 2850 -120 0 0 {name=l188 lab=VSS}
@@ -349,18 +349,18 @@ C {lab_pin.sym} 3130 -300 0 0 {name=l194 lab=CB10}
 C {lab_pin.sym} 3170 -270 0 1 {name=l195 lab=nc10}
 C {lab_pin.sym} 3170 -300 0 1 {name=l196 lab=VSS}
 T {W=8u: 20 mV drop at slow} 3090 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -150 0 0 {name=MCASC10 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -150 0 0 {name=MCASC10 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -180 0 1 {name=l197 lab=nc10}
 C {lab_pin.sym} 2980 -150 0 0 {name=l198 lab=IREF}
 C {lab_pin.sym} 3020 -120 0 1 {name=l199 lab=ns10}
 C {lab_pin.sym} 3020 -150 0 1 {name=l200 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 2940 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MSINK10 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 2940 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MSINK10 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l201 lab=ns10}
 C {lab_pin.sym} 2980 0 0 0 {name=l202 lab=vbn}
 C {lab_pin.sym} 3020 30 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 3020 0 0 1 {name=l204 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 2940 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 2940 40 0 0 0.15 0.15 {}
 C {capa.sym} 3150 -150 0 0 {name=CNC10 m=1 value=3f}
 C {lab_pin.sym} 3150 -180 0 0 {name=l205 lab=nc10}
 C {lab_pin.sym} 3150 -120 0 0 {name=l206 lab=VSS}
@@ -377,18 +377,18 @@ C {lab_pin.sym} 3430 -300 0 0 {name=l212 lab=CB11}
 C {lab_pin.sym} 3470 -270 0 1 {name=l213 lab=nc11}
 C {lab_pin.sym} 3470 -300 0 1 {name=l214 lab=VSS}
 T {W=8u: 20 mV drop at slow} 3390 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -150 0 0 {name=MCASC11 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -150 0 0 {name=MCASC11 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 -180 0 1 {name=l215 lab=nc11}
 C {lab_pin.sym} 3280 -150 0 0 {name=l216 lab=IREF}
 C {lab_pin.sym} 3320 -120 0 1 {name=l217 lab=ns11}
 C {lab_pin.sym} 3320 -150 0 1 {name=l218 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 3240 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 0 0 0 {name=MSINK11 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 3240 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 0 0 0 {name=MSINK11 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 -30 0 1 {name=l219 lab=ns11}
 C {lab_pin.sym} 3280 0 0 0 {name=l220 lab=vbn}
 C {lab_pin.sym} 3320 30 0 1 {name=l221 lab=VSS}
 C {lab_pin.sym} 3320 0 0 1 {name=l222 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 3240 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 3240 40 0 0 0.15 0.15 {}
 C {capa.sym} 3450 -150 0 0 {name=CNC11 m=1 value=3f}
 C {lab_pin.sym} 3450 -180 0 0 {name=l223 lab=nc11}
 C {lab_pin.sym} 3450 -120 0 0 {name=l224 lab=VSS}
@@ -405,18 +405,18 @@ C {lab_pin.sym} 3730 -300 0 0 {name=l230 lab=CB12}
 C {lab_pin.sym} 3770 -270 0 1 {name=l231 lab=nc12}
 C {lab_pin.sym} 3770 -300 0 1 {name=l232 lab=VSS}
 T {W=8u: 20 mV drop at slow} 3690 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -150 0 0 {name=MCASC12 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -150 0 0 {name=MCASC12 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -180 0 1 {name=l233 lab=nc12}
 C {lab_pin.sym} 3580 -150 0 0 {name=l234 lab=IREF}
 C {lab_pin.sym} 3620 -120 0 1 {name=l235 lab=ns12}
 C {lab_pin.sym} 3620 -150 0 1 {name=l236 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 3540 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=MSINK12 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 3540 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=MSINK12 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 1 {name=l237 lab=ns12}
 C {lab_pin.sym} 3580 0 0 0 {name=l238 lab=vbn}
 C {lab_pin.sym} 3620 30 0 1 {name=l239 lab=VSS}
 C {lab_pin.sym} 3620 0 0 1 {name=l240 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 3540 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 3540 40 0 0 0.15 0.15 {}
 C {capa.sym} 3750 -150 0 0 {name=CNC12 m=1 value=3f}
 C {lab_pin.sym} 3750 -180 0 0 {name=l241 lab=nc12}
 C {lab_pin.sym} 3750 -120 0 0 {name=l242 lab=VSS}
@@ -433,209 +433,209 @@ C {lab_pin.sym} 4030 -300 0 0 {name=l248 lab=CB13}
 C {lab_pin.sym} 4070 -270 0 1 {name=l249 lab=nc13}
 C {lab_pin.sym} 4070 -300 0 1 {name=l250 lab=VSS}
 T {W=8u: 20 mV drop at slow} 3990 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -150 0 0 {name=MCASC13 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -150 0 0 {name=MCASC13 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -180 0 1 {name=l251 lab=nc13}
 C {lab_pin.sym} 3880 -150 0 0 {name=l252 lab=IREF}
 C {lab_pin.sym} 3920 -120 0 1 {name=l253 lab=ns13}
 C {lab_pin.sym} 3920 -150 0 1 {name=l254 lab=VSS}
-T {L=0.3u W=16u: vdss 0.12 V slow} 3840 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 0 0 0 {name=MSINK13 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u W=16u in two fingers: vdss 0.12 V slow} 3840 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 0 0 0 {name=MSINK13 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -30 0 1 {name=l255 lab=ns13}
 C {lab_pin.sym} 3880 0 0 0 {name=l256 lab=vbn}
 C {lab_pin.sym} 3920 30 0 1 {name=l257 lab=VSS}
 C {lab_pin.sym} 3920 0 0 1 {name=l258 lab=VSS}
-T {L=2u W=16u: sigma 0.7%, vdss 0.16 V slow, low 1/f} 3840 40 0 0 0.15 0.15 {}
+T {L=2u W=16u in two fingers: sigma 0.7%, vdss 0.16 V slow, low 1/f} 3840 40 0 0 0.15 0.15 {}
 C {capa.sym} 4050 -150 0 0 {name=CNC13 m=1 value=3f}
 C {lab_pin.sym} 4050 -180 0 0 {name=l259 lab=nc13}
 C {lab_pin.sym} 4050 -120 0 0 {name=l260 lab=VSS}
 T {wire estimate, 15 um} 4070 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MMCASC0 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MMCASC0 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l261 lab=vbn}
 C {lab_pin.sym} -20 300 0 0 {name=l262 lab=IREF}
 C {lab_pin.sym} 20 330 0 1 {name=l263 lab=nm}
 C {lab_pin.sym} 20 300 0 1 {name=l264 lab=VSS}
 T {copy of the unit cascode} -60 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MMSINK0 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MMSINK0 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l265 lab=nm}
 C {lab_pin.sym} -20 450 0 0 {name=l266 lab=vbn}
 C {lab_pin.sym} 20 480 0 1 {name=l267 lab=VSS}
 C {lab_pin.sym} 20 450 0 1 {name=l268 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} -60 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MMCASC1 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MMCASC1 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l269 lab=vbn}
 C {lab_pin.sym} 280 300 0 0 {name=l270 lab=IREF}
 C {lab_pin.sym} 320 330 0 1 {name=l271 lab=nm}
 C {lab_pin.sym} 320 300 0 1 {name=l272 lab=VSS}
 T {copy of the unit cascode} 240 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=MMSINK1 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=MMSINK1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 420 0 1 {name=l273 lab=nm}
 C {lab_pin.sym} 280 450 0 0 {name=l274 lab=vbn}
 C {lab_pin.sym} 320 480 0 1 {name=l275 lab=VSS}
 C {lab_pin.sym} 320 450 0 1 {name=l276 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 240 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MMCASC2 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MMCASC2 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l277 lab=vbn}
 C {lab_pin.sym} 580 300 0 0 {name=l278 lab=IREF}
 C {lab_pin.sym} 620 330 0 1 {name=l279 lab=nm}
 C {lab_pin.sym} 620 300 0 1 {name=l280 lab=VSS}
 T {copy of the unit cascode} 540 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=MMSINK2 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=MMSINK2 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 420 0 1 {name=l281 lab=nm}
 C {lab_pin.sym} 580 450 0 0 {name=l282 lab=vbn}
 C {lab_pin.sym} 620 480 0 1 {name=l283 lab=VSS}
 C {lab_pin.sym} 620 450 0 1 {name=l284 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 540 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MMCASC3 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MMCASC3 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l285 lab=vbn}
 C {lab_pin.sym} 880 300 0 0 {name=l286 lab=IREF}
 C {lab_pin.sym} 920 330 0 1 {name=l287 lab=nm}
 C {lab_pin.sym} 920 300 0 1 {name=l288 lab=VSS}
 T {copy of the unit cascode} 840 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=MMSINK3 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=MMSINK3 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 420 0 1 {name=l289 lab=nm}
 C {lab_pin.sym} 880 450 0 0 {name=l290 lab=vbn}
 C {lab_pin.sym} 920 480 0 1 {name=l291 lab=VSS}
 C {lab_pin.sym} 920 450 0 1 {name=l292 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 840 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MMCASC4 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MMCASC4 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l293 lab=vbn}
 C {lab_pin.sym} 1180 300 0 0 {name=l294 lab=IREF}
 C {lab_pin.sym} 1220 330 0 1 {name=l295 lab=nm}
 C {lab_pin.sym} 1220 300 0 1 {name=l296 lab=VSS}
 T {copy of the unit cascode} 1140 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=MMSINK4 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=MMSINK4 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 420 0 1 {name=l297 lab=nm}
 C {lab_pin.sym} 1180 450 0 0 {name=l298 lab=vbn}
 C {lab_pin.sym} 1220 480 0 1 {name=l299 lab=VSS}
 C {lab_pin.sym} 1220 450 0 1 {name=l300 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 1140 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MMCASC5 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MMCASC5 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l301 lab=vbn}
 C {lab_pin.sym} 1480 300 0 0 {name=l302 lab=IREF}
 C {lab_pin.sym} 1520 330 0 1 {name=l303 lab=nm}
 C {lab_pin.sym} 1520 300 0 1 {name=l304 lab=VSS}
 T {copy of the unit cascode} 1440 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=MMSINK5 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=MMSINK5 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 420 0 1 {name=l305 lab=nm}
 C {lab_pin.sym} 1480 450 0 0 {name=l306 lab=vbn}
 C {lab_pin.sym} 1520 480 0 1 {name=l307 lab=VSS}
 C {lab_pin.sym} 1520 450 0 1 {name=l308 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 1440 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MMCASC6 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MMCASC6 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 1 {name=l309 lab=vbn}
 C {lab_pin.sym} 1780 300 0 0 {name=l310 lab=IREF}
 C {lab_pin.sym} 1820 330 0 1 {name=l311 lab=nm}
 C {lab_pin.sym} 1820 300 0 1 {name=l312 lab=VSS}
 T {copy of the unit cascode} 1740 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 450 0 0 {name=MMSINK6 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 450 0 0 {name=MMSINK6 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 420 0 1 {name=l313 lab=nm}
 C {lab_pin.sym} 1780 450 0 0 {name=l314 lab=vbn}
 C {lab_pin.sym} 1820 480 0 1 {name=l315 lab=VSS}
 C {lab_pin.sym} 1820 450 0 1 {name=l316 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 1740 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MMCASC7 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MMCASC7 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 1 {name=l317 lab=vbn}
 C {lab_pin.sym} 2080 300 0 0 {name=l318 lab=IREF}
 C {lab_pin.sym} 2120 330 0 1 {name=l319 lab=nm}
 C {lab_pin.sym} 2120 300 0 1 {name=l320 lab=VSS}
 T {copy of the unit cascode} 2040 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 450 0 0 {name=MMSINK7 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 450 0 0 {name=MMSINK7 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 420 0 1 {name=l321 lab=nm}
 C {lab_pin.sym} 2080 450 0 0 {name=l322 lab=vbn}
 C {lab_pin.sym} 2120 480 0 1 {name=l323 lab=VSS}
 C {lab_pin.sym} 2120 450 0 1 {name=l324 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 2040 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MMCASC8 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MMCASC8 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l325 lab=vbn}
 C {lab_pin.sym} 2380 300 0 0 {name=l326 lab=IREF}
 C {lab_pin.sym} 2420 330 0 1 {name=l327 lab=nm}
 C {lab_pin.sym} 2420 300 0 1 {name=l328 lab=VSS}
 T {copy of the unit cascode} 2340 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 450 0 0 {name=MMSINK8 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 450 0 0 {name=MMSINK8 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 420 0 1 {name=l329 lab=nm}
 C {lab_pin.sym} 2380 450 0 0 {name=l330 lab=vbn}
 C {lab_pin.sym} 2420 480 0 1 {name=l331 lab=VSS}
 C {lab_pin.sym} 2420 450 0 1 {name=l332 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 2340 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=MMCASC9 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=MMCASC9 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 270 0 1 {name=l333 lab=vbn}
 C {lab_pin.sym} 2680 300 0 0 {name=l334 lab=IREF}
 C {lab_pin.sym} 2720 330 0 1 {name=l335 lab=nm}
 C {lab_pin.sym} 2720 300 0 1 {name=l336 lab=VSS}
 T {copy of the unit cascode} 2640 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 450 0 0 {name=MMSINK9 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 450 0 0 {name=MMSINK9 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 420 0 1 {name=l337 lab=nm}
 C {lab_pin.sym} 2680 450 0 0 {name=l338 lab=vbn}
 C {lab_pin.sym} 2720 480 0 1 {name=l339 lab=VSS}
 C {lab_pin.sym} 2720 450 0 1 {name=l340 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 2640 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=MMCASC10 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=MMCASC10 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 1 {name=l341 lab=vbn}
 C {lab_pin.sym} 2980 300 0 0 {name=l342 lab=IREF}
 C {lab_pin.sym} 3020 330 0 1 {name=l343 lab=nm}
 C {lab_pin.sym} 3020 300 0 1 {name=l344 lab=VSS}
 T {copy of the unit cascode} 2940 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 450 0 0 {name=MMSINK10 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 450 0 0 {name=MMSINK10 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 420 0 1 {name=l345 lab=nm}
 C {lab_pin.sym} 2980 450 0 0 {name=l346 lab=vbn}
 C {lab_pin.sym} 3020 480 0 1 {name=l347 lab=VSS}
 C {lab_pin.sym} 3020 450 0 1 {name=l348 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 2940 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 300 0 0 {name=MMCASC11 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 300 0 0 {name=MMCASC11 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 270 0 1 {name=l349 lab=vbn}
 C {lab_pin.sym} 3280 300 0 0 {name=l350 lab=IREF}
 C {lab_pin.sym} 3320 330 0 1 {name=l351 lab=nm}
 C {lab_pin.sym} 3320 300 0 1 {name=l352 lab=VSS}
 T {copy of the unit cascode} 3240 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 450 0 0 {name=MMSINK11 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 450 0 0 {name=MMSINK11 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 420 0 1 {name=l353 lab=nm}
 C {lab_pin.sym} 3280 450 0 0 {name=l354 lab=vbn}
 C {lab_pin.sym} 3320 480 0 1 {name=l355 lab=VSS}
 C {lab_pin.sym} 3320 450 0 1 {name=l356 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 3240 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=MMCASC12 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=MMCASC12 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 270 0 1 {name=l357 lab=vbn}
 C {lab_pin.sym} 3580 300 0 0 {name=l358 lab=IREF}
 C {lab_pin.sym} 3620 330 0 1 {name=l359 lab=nm}
 C {lab_pin.sym} 3620 300 0 1 {name=l360 lab=VSS}
 T {copy of the unit cascode} 3540 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 450 0 0 {name=MMSINK12 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 450 0 0 {name=MMSINK12 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 420 0 1 {name=l361 lab=nm}
 C {lab_pin.sym} 3580 450 0 0 {name=l362 lab=vbn}
 C {lab_pin.sym} 3620 480 0 1 {name=l363 lab=VSS}
 C {lab_pin.sym} 3620 450 0 1 {name=l364 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 3540 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 300 0 0 {name=MMCASC13 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 300 0 0 {name=MMCASC13 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 270 0 1 {name=l365 lab=vbn}
 C {lab_pin.sym} 3880 300 0 0 {name=l366 lab=IREF}
 C {lab_pin.sym} 3920 330 0 1 {name=l367 lab=nm}
 C {lab_pin.sym} 3920 300 0 1 {name=l368 lab=VSS}
 T {copy of the unit cascode} 3840 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 450 0 0 {name=MMSINK13 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 450 0 0 {name=MMSINK13 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 420 0 1 {name=l369 lab=nm}
 C {lab_pin.sym} 3880 450 0 0 {name=l370 lab=vbn}
 C {lab_pin.sym} 3920 480 0 1 {name=l371 lab=VSS}
 C {lab_pin.sym} 3920 450 0 1 {name=l372 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 3840 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 300 0 0 {name=MMCASC14 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 300 0 0 {name=MMCASC14 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 270 0 1 {name=l373 lab=vbn}
 C {lab_pin.sym} 4180 300 0 0 {name=l374 lab=IREF}
 C {lab_pin.sym} 4220 330 0 1 {name=l375 lab=nm}
 C {lab_pin.sym} 4220 300 0 1 {name=l376 lab=VSS}
 T {copy of the unit cascode} 4140 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 450 0 0 {name=MMSINK14 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 450 0 0 {name=MMSINK14 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 420 0 1 {name=l377 lab=nm}
 C {lab_pin.sym} 4180 450 0 0 {name=l378 lab=vbn}
 C {lab_pin.sym} 4220 480 0 1 {name=l379 lab=VSS}
 C {lab_pin.sym} 4220 450 0 1 {name=l380 lab=VSS}
 T {copy of the unit sink, 16 set the 16:1 ratio} 4140 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 300 0 0 {name=MMCASC15 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 300 0 0 {name=MMCASC15 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 270 0 1 {name=l381 lab=vbn}
 C {lab_pin.sym} 4480 300 0 0 {name=l382 lab=IREF}
 C {lab_pin.sym} 4520 330 0 1 {name=l383 lab=nm}
 C {lab_pin.sym} 4520 300 0 1 {name=l384 lab=VSS}
 T {copy of the unit cascode} 4440 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 450 0 0 {name=MMSINK15 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 450 0 0 {name=MMSINK15 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 420 0 1 {name=l385 lab=nm}
 C {lab_pin.sym} 4480 450 0 0 {name=l386 lab=vbn}
 C {lab_pin.sym} 4520 480 0 1 {name=l387 lab=VSS}
@@ -653,49 +653,49 @@ C {capa.sym} -150 500 0 0 {name=CVBC m=1 value=70f}
 C {lab_pin.sym} -150 470 0 0 {name=l393 lab=IREF}
 C {lab_pin.sym} -150 530 0 0 {name=l394 lab=VSS}
 T {wire estimate, 350 um} -130 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MIBCCASC0 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MIBCCASC0 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l395 lab=IBC}
 C {lab_pin.sym} -20 700 0 0 {name=l396 lab=IREF}
 C {lab_pin.sym} 20 730 0 1 {name=l397 lab=nbc}
 C {lab_pin.sym} 20 700 0 1 {name=l398 lab=VSS}
 T {copy of the unit cascode} -60 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=MIBCSINK0 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=MIBCSINK0 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 820 0 1 {name=l399 lab=nbc}
 C {lab_pin.sym} -20 850 0 0 {name=l400 lab=vbn}
 C {lab_pin.sym} 20 880 0 1 {name=l401 lab=VSS}
 C {lab_pin.sym} 20 850 0 1 {name=l402 lab=VSS}
 T {copy of the unit sink, two sink 2 Iu} -60 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MIBCCASC1 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MIBCCASC1 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 670 0 1 {name=l403 lab=IBC}
 C {lab_pin.sym} 580 700 0 0 {name=l404 lab=IREF}
 C {lab_pin.sym} 620 730 0 1 {name=l405 lab=nbc}
 C {lab_pin.sym} 620 700 0 1 {name=l406 lab=VSS}
 T {copy of the unit cascode} 540 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 850 0 0 {name=MIBCSINK1 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 850 0 0 {name=MIBCSINK1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 820 0 1 {name=l407 lab=nbc}
 C {lab_pin.sym} 580 850 0 0 {name=l408 lab=vbn}
 C {lab_pin.sym} 620 880 0 1 {name=l409 lab=VSS}
 C {lab_pin.sym} 620 850 0 1 {name=l410 lab=VSS}
 T {copy of the unit sink, two sink 2 Iu} 540 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MIBFCASC0 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MIBFCASC0 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 1 {name=l411 lab=IBF}
 C {lab_pin.sym} 1180 700 0 0 {name=l412 lab=IREF}
 C {lab_pin.sym} 1220 730 0 1 {name=l413 lab=nbf}
 C {lab_pin.sym} 1220 700 0 1 {name=l414 lab=VSS}
 T {copy of the unit cascode} 1140 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 850 0 0 {name=MIBFSINK0 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 850 0 0 {name=MIBFSINK0 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 820 0 1 {name=l415 lab=nbf}
 C {lab_pin.sym} 1180 850 0 0 {name=l416 lab=vbn}
 C {lab_pin.sym} 1220 880 0 1 {name=l417 lab=VSS}
 C {lab_pin.sym} 1220 850 0 1 {name=l418 lab=VSS}
 T {copy of the unit sink, two sink 2 Iu} 1140 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=MIBFCASC1 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=MIBFCASC1 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 1 {name=l419 lab=IBF}
 C {lab_pin.sym} 1780 700 0 0 {name=l420 lab=IREF}
 C {lab_pin.sym} 1820 730 0 1 {name=l421 lab=nbf}
 C {lab_pin.sym} 1820 700 0 1 {name=l422 lab=VSS}
 T {copy of the unit cascode} 1740 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 850 0 0 {name=MIBFSINK1 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 850 0 0 {name=MIBFSINK1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 820 0 1 {name=l423 lab=nbf}
 C {lab_pin.sym} 1780 850 0 0 {name=l424 lab=vbn}
 C {lab_pin.sym} 1820 880 0 1 {name=l425 lab=VSS}

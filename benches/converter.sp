@@ -1,0 +1,96 @@
+Converter at four DC levels, from a supply ramp, with the encoder co-simulated
+
+.include $ROOT/spice/adc.spice
+.include $ROOT/spice/quantizer.spice
+.include $ROOT/spice/trim_codes.spice
+.include $ROOT/benches/encoder_cosim.spice
+
+.param fs = 1.28e9
+.param tclk = {1/fs}
+.param full_scale = 0.4
+.param first_edge = 16
+.param level0 = -0.9
+.param level1 = -0.3
+.param level2 = 0.3
+.param level3 = 0.9
+
+* supply ramp, no initial condition
+vdd VDD 0 pwl(0 0 2n {vdd})
+
+* reference current, from its own source at VDD so that it can be measured
+viref iref_supply 0 pwl(0 0 2n {vdd})
+iiref iref_supply IREF 664u
+
+* clock, 50 ps edges through 50 Ohm
+vck ck_source 0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
+rck ck_source CKIN 50
+
+* input: -0.9, -0.3, 0.3 and 0.9 of full scale, 12 clocks each, changing between clock edges
+vinp inp_source 0 pwl(0 {0.85 + level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk - 50p} {0.85 + level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk + 50p} {0.85 + level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk - 50p} {0.85 + level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk + 50p} {0.85 + level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk - 50p} {0.85 + level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk + 50p} {0.85 + level3*full_scale/2})
+vinn inn_source 0 pwl(0 {0.85 - level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk - 50p} {0.85 - level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk + 50p} {0.85 - level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk - 50p} {0.85 - level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk + 50p} {0.85 - level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk - 50p} {0.85 - level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk + 50p} {0.85 - level3*full_scale/2})
+rsp inp_source INP 25
+rsn inn_source INN 25
+
+* encoder reset, released after five clocks
+vrst RSTN 0 pwl(0 0 4n 0 4.05n {vdd})
+
+xadc VDD 0 INP INN CKIN IREF T0 T1 T2 T3 T4
++ C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13
++ F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 adc
+
+xenc VDD CKIN RSTN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13
++ F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 FRAME encoder_cosim
+
+* saturation probes: bench copies of each unit's sink and cascode, biased from the unit's
+* labelled nets, so that their vdss can be read after the DAC is extracted
+.subckt satprobe vbn vcas ns nc
+egs gs 0 vbn 0 1
+eds ds 0 ns 0 1
+xsink ds gs 0 0 sg13_lv_nmos w=16u l=2u ng=2
+egc gc 0 vcas 0 1
+edc dc 0 nc 0 1
+esc sc 0 ns 0 1
+xcascode dc gc sc 0 sg13_lv_nmos w=16u l=0.3u ng=2
+.ends satprobe
+xsp0 xadc.xdac.vbn IREF xadc.xdac.ns0 xadc.xdac.nc0 satprobe
+xsp1 xadc.xdac.vbn IREF xadc.xdac.ns1 xadc.xdac.nc1 satprobe
+xsp2 xadc.xdac.vbn IREF xadc.xdac.ns2 xadc.xdac.nc2 satprobe
+xsp3 xadc.xdac.vbn IREF xadc.xdac.ns3 xadc.xdac.nc3 satprobe
+xsp4 xadc.xdac.vbn IREF xadc.xdac.ns4 xadc.xdac.nc4 satprobe
+xsp5 xadc.xdac.vbn IREF xadc.xdac.ns5 xadc.xdac.nc5 satprobe
+xsp6 xadc.xdac.vbn IREF xadc.xdac.ns6 xadc.xdac.nc6 satprobe
+xsp7 xadc.xdac.vbn IREF xadc.xdac.ns7 xadc.xdac.nc7 satprobe
+xsp8 xadc.xdac.vbn IREF xadc.xdac.ns8 xadc.xdac.nc8 satprobe
+xsp9 xadc.xdac.vbn IREF xadc.xdac.ns9 xadc.xdac.nc9 satprobe
+xsp10 xadc.xdac.vbn IREF xadc.xdac.ns10 xadc.xdac.nc10 satprobe
+xsp11 xadc.xdac.vbn IREF xadc.xdac.ns11 xadc.xdac.nc11 satprobe
+xsp12 xadc.xdac.vbn IREF xadc.xdac.ns12 xadc.xdac.nc12 satprobe
+xsp13 xadc.xdac.vbn IREF xadc.xdac.ns13 xadc.xdac.nc13 satprobe
+
+.options method=gear
+
+.control
+set num_threads=1
+save v(CKIN) v(FRAME) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5)
+save v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
+save v(Q14) v(Q15) v(Q16) v(Q17) v(Q18) v(Q19) v(IREF) v(xadc.xdac.vbn)
+save v(xadc.ibc) v(xadc.ibf) v(xadc.resp) v(xadc.resn) i(vdd) i(vinp) i(vinn) i(viref)
+save v(xadc.xdac.ns0) v(xadc.xdac.nc0) @n.xsp0.xsink.nsg13_lv_nmos[vdss] @n.xsp0.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns1) v(xadc.xdac.nc1) @n.xsp1.xsink.nsg13_lv_nmos[vdss] @n.xsp1.xcascode.nsg13_lv_nmos[vdss]
+save v(xadc.xdac.ns2) v(xadc.xdac.nc2) @n.xsp2.xsink.nsg13_lv_nmos[vdss] @n.xsp2.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns3) v(xadc.xdac.nc3) @n.xsp3.xsink.nsg13_lv_nmos[vdss] @n.xsp3.xcascode.nsg13_lv_nmos[vdss]
+save v(xadc.xdac.ns4) v(xadc.xdac.nc4) @n.xsp4.xsink.nsg13_lv_nmos[vdss] @n.xsp4.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns5) v(xadc.xdac.nc5) @n.xsp5.xsink.nsg13_lv_nmos[vdss] @n.xsp5.xcascode.nsg13_lv_nmos[vdss]
+save v(xadc.xdac.ns6) v(xadc.xdac.nc6) @n.xsp6.xsink.nsg13_lv_nmos[vdss] @n.xsp6.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns7) v(xadc.xdac.nc7) @n.xsp7.xsink.nsg13_lv_nmos[vdss] @n.xsp7.xcascode.nsg13_lv_nmos[vdss]
+save v(xadc.xdac.ns8) v(xadc.xdac.nc8) @n.xsp8.xsink.nsg13_lv_nmos[vdss] @n.xsp8.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns9) v(xadc.xdac.nc9) @n.xsp9.xsink.nsg13_lv_nmos[vdss] @n.xsp9.xcascode.nsg13_lv_nmos[vdss]
+save v(xadc.xdac.ns10) v(xadc.xdac.nc10) @n.xsp10.xsink.nsg13_lv_nmos[vdss] @n.xsp10.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns11) v(xadc.xdac.nc11) @n.xsp11.xsink.nsg13_lv_nmos[vdss] @n.xsp11.xcascode.nsg13_lv_nmos[vdss]
+save v(xadc.xdac.ns12) v(xadc.xdac.nc12) @n.xsp12.xsink.nsg13_lv_nmos[vdss] @n.xsp12.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns13) v(xadc.xdac.nc13) @n.xsp13.xsink.nsg13_lv_nmos[vdss] @n.xsp13.xcascode.nsg13_lv_nmos[vdss]
+* 80 clocks: 16 before the staircase, 48 of staircase, 16 for the encoder's latency
+tran 20p 62.5n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata converter_digital.txt v(CKIN) v(FRAME) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(Q16) v(Q17) v(Q18) v(Q19)
+wrdata converter_bias.txt v(IREF) v(xadc.xdac.vbn) v(xadc.ibc) v(xadc.ibf) v(xadc.resp) v(xadc.resn) i(vdd) i(vinp) i(vinn) i(viref)
+wrdata converter_margin.txt v(xadc.xdac.ns0) v(xadc.xdac.nc0) @n.xsp0.xsink.nsg13_lv_nmos[vdss] @n.xsp0.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns1) v(xadc.xdac.nc1) @n.xsp1.xsink.nsg13_lv_nmos[vdss] @n.xsp1.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns2) v(xadc.xdac.nc2) @n.xsp2.xsink.nsg13_lv_nmos[vdss] @n.xsp2.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns3) v(xadc.xdac.nc3) @n.xsp3.xsink.nsg13_lv_nmos[vdss] @n.xsp3.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns4) v(xadc.xdac.nc4) @n.xsp4.xsink.nsg13_lv_nmos[vdss] @n.xsp4.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns5) v(xadc.xdac.nc5) @n.xsp5.xsink.nsg13_lv_nmos[vdss] @n.xsp5.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns6) v(xadc.xdac.nc6) @n.xsp6.xsink.nsg13_lv_nmos[vdss] @n.xsp6.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns7) v(xadc.xdac.nc7) @n.xsp7.xsink.nsg13_lv_nmos[vdss] @n.xsp7.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns8) v(xadc.xdac.nc8) @n.xsp8.xsink.nsg13_lv_nmos[vdss] @n.xsp8.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns9) v(xadc.xdac.nc9) @n.xsp9.xsink.nsg13_lv_nmos[vdss] @n.xsp9.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns10) v(xadc.xdac.nc10) @n.xsp10.xsink.nsg13_lv_nmos[vdss] @n.xsp10.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns11) v(xadc.xdac.nc11) @n.xsp11.xsink.nsg13_lv_nmos[vdss] @n.xsp11.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns12) v(xadc.xdac.nc12) @n.xsp12.xsink.nsg13_lv_nmos[vdss] @n.xsp12.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns13) v(xadc.xdac.nc13) @n.xsp13.xsink.nsg13_lv_nmos[vdss] @n.xsp13.xcascode.nsg13_lv_nmos[vdss]
+quit
+.endc
+.end

@@ -1,0 +1,75 @@
+"""Staircase, bias settling, headroom, power and residue range of the converter run."""
+
+import os
+import sys
+
+import numpy as np
+
+import measure
+
+# bench timing, as in converter.sp
+FIRST_EDGE = 16
+LEVELS = [-0.9, -0.3, 0.3, 0.9]
+CLOCKS_PER_LEVEL = 12
+AVERAGED = 8
+
+# The encoder's sample e carries the fine word captured at clock edge e, which the fine rings
+# counted in the period that starts at edge e - 3 (SAFF, TSPC, TSPC, encoder input register).
+FINE_PERIOD_DELAY = 3
+
+
+def main(folder, vdd):
+    digital = measure.read_wrdata(os.path.join(folder, "converter_digital.txt"))
+    bias = measure.read_wrdata(os.path.join(folder, "converter_bias.txt"))
+    margin = measure.read_wrdata(os.path.join(folder, "converter_margin.txt"))
+
+    time = measure.column(digital, "time")
+    clock_edges = measure.crossings(time, measure.column(digital, "v(ckin)"), vdd / 2, rising=True)
+    bits = [measure.column(digital, f"v(q{bit})") for bit in range(20)]
+    codes = measure.decode_frames(time, measure.column(digital, "v(frame)"), bits, clock_edges, vdd)
+    means = measure.level_means(codes, FIRST_EDGE + FINE_PERIOD_DELAY, len(LEVELS), CLOCKS_PER_LEVEL, AVERAGED)
+    error, slope, offset = measure.staircase_error(LEVELS, means)
+
+    # bias lines must be within 1% of their value at the start of the staircase before it starts
+    bias_time = measure.column(bias, "time")
+    staircase_start = clock_edges[FIRST_EDGE]
+    settle = max(
+        measure.settle_time(bias_time, measure.column(bias, name), staircase_start)
+        for name in ("v(iref)", "v(xadc.xdac.vbn)", "v(xadc.ibc)", "v(xadc.ibf)")
+    )
+
+    window = bias_time >= staircase_start
+    residues = np.concatenate([measure.column(bias, "v(xadc.resp)")[window], measure.column(bias, "v(xadc.resn)")[window]])
+    power = measure.power_mw(
+        vdd,
+        -measure.column(bias, "i(vdd)")[window],
+        -measure.column(bias, "i(vinp)")[window],
+        -measure.column(bias, "i(vinn)")[window],
+        -measure.column(bias, "i(viref)")[window],
+    )
+
+    margin_time = measure.column(margin, "time")
+    inside = margin_time >= staircase_start
+    arrays = []
+    for pattern in ("v(xadc.xdac.ns{k})", "@n.xsp{k}.xsink.nsg13_lv_nmos[vdss]", "v(xadc.xdac.nc{k})", "@n.xsp{k}.xcascode.nsg13_lv_nmos[vdss]"):
+        arrays.append(np.stack([measure.column(margin, pattern.format(k=k))[inside] for k in range(14)], axis=1))
+    sat_margin = measure.saturation_margin(*arrays)
+
+    for level, mean in zip(LEVELS, means):
+        print(f"mean_code_{'m' if level < 0 else 'p'}{abs(level):.1f}".replace(".", "") + f" = {mean:.4f}")
+    print(f"staircase_slope = {slope:.4f}")
+    print(f"staircase_error_lsb = {error:.4f}")
+    print(f"bias_settle_ns = {settle * 1e9:.3f}")
+    print(f"sat_margin_mv = {sat_margin * 1e3:.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"residue_min_v = {residues.min():.4f}")
+    print(f"residue_max_v = {residues.max():.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        sys.exit(f"converter_post: missing or bad environment: {error}")
+    except measure.MeasureError as error:
+        sys.exit(f"converter_post: {error}")

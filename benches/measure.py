@@ -1,0 +1,162 @@
+"""Figures computed from the converter's transistor runs."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """An input that cannot give a figure."""
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(header) < 2 or not rows:
+        raise MeasureError(f"{path} has no data")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path} has a row of the wrong width")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a value that is no number") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} has a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path} runs backwards in time")
+    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError as error:
+        raise MeasureError(f"no column {name}") from error
+
+
+def crossings(time, voltage, threshold, rising=True):
+    """Interpolated times at which the voltage crosses the threshold in one direction."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise MeasureError("time and voltage must be equal arrays of two or more points")
+    above = voltage > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = voltage[index], voltage[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, voltage, threshold, start, stop):
+    """Mean frequency from the first to the last rising crossing within [start, stop]."""
+    edges = crossings(time, voltage, threshold, rising=True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising edges between {start} and {stop}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def settle_time(time, voltage, until, tolerance=0.01, final_window=2e-9):
+    """Time from which the voltage stays within a fraction of its value at `until` (mean of the window before it)."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.size < 2 or until - time[0] <= final_window or until > time[-1]:
+        raise MeasureError("record too short for the settling window")
+    keep = time <= until
+    time, voltage = time[keep], voltage[keep]
+    final = voltage[time >= until - final_window].mean()
+    if final == 0:
+        raise MeasureError("final value is zero, a relative band has no meaning")
+    outside = np.nonzero(np.abs(voltage - final) > tolerance * abs(final))[0]
+    if outside.size == 0:
+        return time[0]
+    last = outside[-1]
+    if last + 1 >= time.size or time[-1] - time[last + 1] < final_window:
+        raise MeasureError("still outside the band at the end of the settling window")
+    return time[last + 1]
+
+
+def staircase_error(levels, means):
+    """Largest distance of the mean codes from their least-squares line, in codes."""
+    levels = np.asarray(levels, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if levels.shape != means.shape or levels.size < 3:
+        raise MeasureError("need three or more levels, each with one mean code")
+    if not np.all(np.isfinite(means)) or np.ptp(levels) == 0:
+        raise MeasureError("levels must differ and codes must be finite")
+    slope, offset = np.polyfit(levels, means, 1)
+    return float(np.max(np.abs(means - (slope * levels + offset)))), float(slope), float(offset)
+
+
+def decode_frames(time, frame, bits, clock_edges, vdd, latency=11):
+    """Codes of the encoder, each keyed by the clock edge that captured its fine word.
+
+    A frame rises at a falling clock edge. Its code is read at the frame's next falling edge,
+    and lane l of a frame that rose after clock edge n carries the fine word of edge n - latency + l.
+    """
+    threshold = vdd / 2
+    rises = crossings(time, frame, threshold, rising=True)
+    falls = crossings(time, frame, threshold, rising=False)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if len(bits) != 20:
+        raise MeasureError("the encoder has 20 output bits")
+    codes = {}
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size == 0:
+            break
+        read = after[0]
+        earlier = np.nonzero(clock_edges < rise)[0]
+        if earlier.size == 0:
+            continue
+        edge = int(earlier[-1])
+        word = [int(np.interp(read, time, bit) > threshold) for bit in bits]
+        for lane in range(4):
+            value = sum(word[5 * lane + bit] << bit for bit in range(5))
+            if value > 28:
+                raise MeasureError(f"code {value} above 28 at {read:.3e} s")
+            codes[edge - latency + lane] = value
+    return codes
+
+
+def level_means(codes, first_edge, levels, clocks_per_level=12, averaged=8):
+    """Mean code over the last clocks of each level; level j holds edges first_edge + 12 j onwards."""
+    means = []
+    for level in range(levels):
+        start = first_edge + level * clocks_per_level + clocks_per_level - averaged
+        keys = range(start, start + averaged)
+        missing = [key for key in keys if key not in codes]
+        if missing:
+            raise MeasureError(f"no code for clock edges {missing}")
+        means.append(float(np.mean([codes[key] for key in keys])))
+    return means
+
+
+def saturation_margin(drain_sink, vdss_sink, drain_cascode, vdss_cascode):
+    """Smallest sink and cascode margin over every unit and every time point, in volts.
+
+    Arrays are time by unit. The sink's margin is its drain voltage less its vdss, and the
+    cascode's is its drain-source voltage less its vdss.
+    """
+    arrays = [np.asarray(a, dtype=float) for a in (drain_sink, vdss_sink, drain_cascode, vdss_cascode)]
+    if len({a.shape for a in arrays}) != 1 or arrays[0].size == 0:
+        raise MeasureError("margin inputs must be equal non-empty arrays")
+    sink = arrays[0] - arrays[1]
+    cascode = arrays[2] - arrays[0] - arrays[3]
+    return float(min(sink.min(), cascode.min()))
+
+
+def power_mw(vdd, supply_current, inp_current, inn_current, iref_current):
+    """Converter power as VDD times the sum of the currents that the sources deliver, in mW."""
+    total = sum(np.mean(np.asarray(c, dtype=float)) for c in (supply_current, inp_current, inn_current, iref_current))
+    if not math.isfinite(total):
+        raise MeasureError("a current is not finite")
+    return vdd * total * 1e3

@@ -1,0 +1,45 @@
+"""Path-2 gain from the mean counts of the rings at two coarse settings."""
+
+import os
+import sys
+
+import measure
+
+FS = 1.28e9
+EDGES_PER_PERIOD = 14
+WINDOWS = ((8e-9, 26e-9), (32e-9, 50e-9))
+
+
+def mean_counts(table, vdd, start, stop):
+    time = measure.column(table, "time")
+    count = {}
+    for ring, node in (("cp", "v(xqc.p1)"), ("cn", "v(xqc.n1)"), ("fp", "v(xqf.p1)"), ("fn", "v(xqf.n1)")):
+        count[ring] = EDGES_PER_PERIOD * measure.frequency(time, measure.column(table, node), vdd / 2, start, stop) / FS
+    return count["cp"] - count["cn"], count["fp"] - count["fn"]
+
+
+def path2_gain(first, second):
+    """G2 = -(change of the mean fine count) / (change of the mean coarse count)."""
+    coarse_change = second[0] - first[0]
+    if abs(coarse_change) < 0.5:
+        raise measure.MeasureError(f"the coarse count moved by {coarse_change:.3f} only")
+    return -(second[1] - first[1]) / coarse_change
+
+
+def main(folder, vdd):
+    table = measure.read_wrdata(os.path.join(folder, "path2_taps.txt"))
+    first, second = (mean_counts(table, vdd, *window) for window in WINDOWS)
+    print(f"coarse_count_low = {first[0]:.4f}")
+    print(f"coarse_count_high = {second[0]:.4f}")
+    print(f"fine_count_low = {first[1]:.4f}")
+    print(f"fine_count_high = {second[1]:.4f}")
+    print(f"gain = {path2_gain(first, second):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        sys.exit(f"path2_post: missing or bad environment: {error}")
+    except measure.MeasureError as error:
+        sys.exit(f"path2_post: {error}")

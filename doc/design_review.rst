@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, and a second reading of
+the plan added two cases (S1 and S2). Each finding below has its failing case, its severity, the fix
+that the design carries, and the test or run that covers it. Where that run belongs to a part that is
+not built yet, the entry says so, and the part stands in the pending list of the sign-off
+configuration (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A fine ring built as the coarse cell with an extra starving current is cut off at the 0.55 V
+       residue common mode, so path-2 gain stays at 0.5 to 0.7.
+     - high
+     - Long-L degenerated V-to-I with a replica at the ring's own input common mode subtracted, and
+       the centre set by IBIAS. The fine ring sits mid-range at the residue node.
+     - ``vco`` prints the fine rings at both residue extremes and the fine gain ``kf_mhz_per_v``
+       beside the coarse gain. ``path2`` at tt. Slow and fast wait for the corner work.
+   * - R2
+     - XOR of SAFF and TSPC outputs leaves every bit at zero for about 0.17 T each clock, so the DAC
+       reads zero for that share and path-2 gain drops while a static DAC bench reads one.
+     - high
+     - SAFF, then TSPC, then the XOR of the SAFF output and that TSPC's output, registered by a second
+       TSPC (see S1). The coarse word is delayed two clocks in the encoder.
+     - ``path2`` drives the DAC from the coarse quantizer's real toggling word. ``converter``
+       staircase at tt.
+   * - R3
+     - Encoder logic at 1.28 GHz does not fit in the slow Liberty's 781 ps after clock-to-output and
+       setup.
+     - high
+     - Registers only at 1.28 GHz (no enable, no half-period path), deserialiser by four, lanes at
+       320 MHz counting ones in two stages.
+     - ``encoder_tb`` checks the function. The OpenROAD flow and its slack rows are not built yet.
+   * - R4
+     - At the full-scale code the mirror master's noise appears as (units on RESP - units on RESN)
+       times its current noise, 129 uV with a 1:1 master.
+     - medium
+     - 16-unit master (IREF = 16 Iu). The bench prints the larger of mid-scale and the full-scale code.
+     - ``dac_noise`` at both codes, 85 C, every corner.
+   * - R5
+     - Fine VCO noise of -115 dBc/Hz at 10 MHz is already 118 uV input-referred for two rings.
+     - medium
+     - Fine ring near 0.5 mW, a degeneration of 3.3 kOhm, phase noise budget -118 dBc/Hz.
+     - Waits for the model, whose noise input is an estimate from .noise of the fine ring.
+   * - R6
+     - Converter runs at 15 minutes each would fill CI before the flow and layout.
+     - medium
+     - Converter run held under 8 minutes at tt on one thread, circuit faults aimed at short benches.
+     - The README records the time of the tt converter run.
+   * - R7
+     - An 8-clock mean code depends on each ring's start phase by up to 0.5 count, against a 2%
+       agreement limit.
+     - medium
+     - The agreement bench starts the model from the rings' phases read from the transistor run.
+     - Waits for the model and agreement bench.
+   * - R8
+     - The DAC current flows from INP and INN, so a VDD-only power figure leaves it out.
+     - medium
+     - Power is VDD x (I(VDD) + I(INP) + I(INN) + I(IREF)).
+     - ``converter`` prints ``power_mw``, and a known-answer test moves IREF and checks the change.
+   * - R9
+     - The source impedance leaks -(Rs/R) D1 and adds to the trim error.
+     - medium
+     - ``path2`` drives its inputs through 25 Ohm, so the trim absorbs Rs/R.
+     - ``path2`` with Rs = 25 Ohm. The trim search is not built yet.
+   * - R10
+     - With a PMOS diode load the coarse V-to-I's drain falls below its source at 1.05 V input at slow.
+     - high
+     - The V-to-I drain is held at VDD - 0.2 V by a flipped-voltage-follower current sensor.
+     - ``vco`` prints ``vtoi_margin_mv`` at 1.05 V. The slow corner waits for the corner work.
+   * - R11
+     - A threshold shift of the V-to-I moves every frequency, so the coarse ring stalls at slow and
+       wraps at fast.
+     - high
+     - Replica subtraction, centre from IREF, ring current capped below the fs/2 value.
+     - ``vco`` prints every ring at both ends and ``overload_mhz`` at 20% overload, at tt. Slow and
+       fast wait for the corner work.
+   * - R12
+     - Bias start-up with a 1:1 master reaches only 75 to 87% of the DAC current by the first level.
+     - medium
+     - 16-unit master. The converter starts from a supply ramp and prints ``bias_settle_ns``.
+     - ``converter`` fails its post-processing if the bias lines are not within 1% by the first level.
+   * - S1
+     - A tap that toggles in two successive periods flips both XOR inputs (01 to 10). Unequal TSPC
+       delays make the XOR dip, so its DAC unit steers the wrong way for about 20 ps. The error is in
+       the DAC alone and does not cancel: about 0.04 LSB of odd error, HD3 near -50 dBc.
+     - high
+     - The XOR takes the SAFF output and the first TSPC's output, and the second TSPC registers the
+       result. The DAC and the encoder see a register output with one transition a clock, at the same
+       latency.
+     - Built into the quantizer. ``converter`` and ``path2`` run the chain. The model's term for the
+       DAC's charge error per transition waits for the model.
+   * - S2
+     - The 80 uV noise limit binds the extracted DAC too, and the drawn array must be DRC and LVS
+       clean, but the only configuration is of kind models, which judges the schematic.
+     - high
+     - A second configuration of kind analog for dac_array, with DRC, LVS and the 80 uV dac_noise row
+       on its extracted netlist.
+     - Waits for the layout. It stands in the pending list.

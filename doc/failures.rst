@@ -1,0 +1,41 @@
+Design failures
+===============
+
+Each entry is a failure met in simulation while the first converter was built, with its cause and the fix.
+
+Ring frequency grew with the square root of its current
+-------------------------------------------------------
+
+The first ring stage had 2 um starving devices at L = 0.5 um. Doubling the ring current raised the
+frequency by only 1.3 to 1.6 times. The starving devices needed a Vdsat near 0.5 V at 160 uA, so they
+left saturation for most of each edge and the inverters set the delay. The starving devices were
+widened to 10 um (NMOS) and 30 um (PMOS), which keeps Vdsat near 0.2 V at the 130 uA current cap.
+Frequency is now close to proportional to current up to about 450 MHz (ring sweep at tt with an ideal
+bias current).
+
+V-to-I sensor in triode
+-----------------------
+
+The first low-voltage mirror closed the sensing PMOS around an NMOS source follower. A follower shifts
+by 0.45 to 0.6 V with body effect, while the sensing PMOS needs its gate only about 0.3 V below its
+drain to stay saturated with 0.2 V across it. The PMOS sat in triode and the mirror legs, which had
+0.6 V across them, carried up to three times its current. The sensor is now a flipped voltage
+follower: a small PMOS at a fixed gate bias holds the V-to-I drain at VDD - 0.2 V, and the sensing
+PMOS's gate is the mirror's gate. The gate bias is a replica of that PMOS below a 10 kOhm rhigh drop.
+
+Wide single-finger transistors
+------------------------------
+
+A 120 um PMOS drawn as one finger showed a threshold of 0.70 V in the kit's model, against 0.38 V
+for the same device in 10 um fingers, and a 16 um NMOS carried 13% more current than two 8 um
+fingers. The model's geometry scaling does not hold past about 10 um a finger. Every device now
+has fingers of 10 um or less, including the DAC units (16 um in two fingers).
+
+Trim legs with unequal mirrors
+------------------------------
+
+The input current was trimmed by PMOS legs into the ring's summing node, and the replica current by
+NMOS legs after a PMOS-to-NMOS copy. The two paths had different drain voltages, so channel-length
+modulation scaled them by 1.17 and 1.23 and left 50 uA of the replica current unsubtracted at the
+input common mode. Both currents now go through identical PMOS leg banks with the same trim switches,
+and only the replica's trimmed current passes one fixed 1:1 NMOS mirror.

@@ -1,0 +1,20 @@
+* VCO-gain trim code of each corner, read by corner_index (0 tt, 1 slow, 2 fast)
+* The slope of every VCO is (24 + code)/40 of its untrimmed value, so code 16 is unity.
+* Only the tt code has been chosen from a run so far. The slow and fast entries hold the
+* untrimmed code until their own search, and stand in the pending list.
+.param trim_tt = 16
+.param trim_slow = 16
+.param trim_fast = 16
+.param trim_code = {corner_index == 1 ? trim_slow : (corner_index == 2 ? trim_fast : trim_tt)}
+
+* static trim pins, driven to the rails
+.param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
+.param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
+.param trim_bit3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
+.param trim_bit4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
+vtrim0 T0 0 {vdd*trim_bit0}
+vtrim1 T1 0 {vdd*trim_bit1}
+vtrim2 T2 0 {vdd*trim_bit2}
+vtrim3 T3 0 {vdd*trim_bit3}
+vtrim4 T4 0 {vdd*trim_bit4}

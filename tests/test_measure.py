@@ -1,0 +1,247 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# frequency from edges
+
+def square(freq, duty=0.5, stop=100e-9, step=1e-12, high=1.2):
+    time = np.arange(0, stop, step)
+    phase = (time * freq) % 1.0
+    return time, np.where(phase < duty, high, 0.0)
+
+
+def test_frequency_known_answer():
+    time, voltage = square(345e6)
+    assert measure.frequency(time, voltage, 0.6, 0, 100e-9) == pytest.approx(345e6, rel=1e-4)
+
+
+def test_frequency_does_not_depend_on_duty_cycle():
+    time, voltage = square(130e6, duty=0.2)
+    assert measure.frequency(time, voltage, 0.6, 0, 100e-9) == pytest.approx(130e6, rel=1e-4)
+
+
+def test_falling_edges_are_not_counted_as_rising():
+    time = np.array([0, 1, 2, 3, 4, 5, 6.0])
+    voltage = np.array([1.2, 0, 1.2, 0, 1.2, 0, 1.2])
+    rising = measure.crossings(time, voltage, 0.6, rising=True)
+    falling = measure.crossings(time, voltage, 0.6, rising=False)
+    assert rising == pytest.approx([1.5, 3.5, 5.5])
+    assert falling == pytest.approx([0.5, 2.5, 4.5])
+
+
+def test_frequency_needs_edges():
+    time, voltage = square(10e6, stop=150e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, voltage, 0.6, 0, 150e-9)
+
+
+def test_crossings_reject_unequal_arrays():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+# staircase
+
+def test_staircase_of_a_straight_line_is_zero():
+    error, slope, _ = measure.staircase_error([-0.9, -0.3, 0.3, 0.9], [4.0, 8.0, 12.0, 16.0])
+    assert error == pytest.approx(0, abs=1e-12)
+    assert slope == pytest.approx(20 / 3)
+
+
+def test_staircase_known_bow():
+    # a bow of +d, -d, -d, +d about a line is fitted exactly by that line, so the error is d
+    levels = np.array([-0.9, -0.3, 0.3, 0.9])
+    means = 10 + 7 * levels + np.array([0.3, -0.3, -0.3, 0.3])
+    error, _, _ = measure.staircase_error(levels, means)
+    assert error == pytest.approx(0.3, rel=1e-9)
+
+
+def test_staircase_sign_of_deviation_does_not_matter():
+    levels = [-0.9, -0.3, 0.3, 0.9]
+    up, _, _ = measure.staircase_error(levels, [4.0, 8.0, 12.6, 16.0])
+    down, _, _ = measure.staircase_error(levels, [4.0, 8.0, 11.4, 16.0])
+    assert up == pytest.approx(down)
+    assert up > 0.2
+
+
+def test_staircase_needs_three_levels():
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_error([0, 1], [3, 4])
+
+
+def test_staircase_rejects_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_error([0, 1, 2], [3, float("nan"), 5])
+
+
+# level means
+
+def test_level_means_take_the_last_clocks():
+    codes = {}
+    for edge in range(100):
+        codes[edge] = 0 if (edge - 10) % 12 < 4 else 1 + (edge - 10) // 12
+    means = measure.level_means(codes, 10, 3)
+    assert means == [1.0, 2.0, 3.0]
+
+
+def test_level_means_fail_on_a_missing_code():
+    codes = {edge: 5 for edge in range(30)}
+    del codes[20]
+    with pytest.raises(measure.MeasureError):
+        measure.level_means(codes, 10, 2)
+
+
+# frame decoding
+
+def frame_record(words, vdd=1.2, period=1 / 1.28e9, first_rise_edge=20):
+    """Frame clock at a quarter of the clock, rising at falling clock edges, with code words."""
+    step = period / 20
+    time = np.arange(0, period * (first_rise_edge + 4 * len(words) + 8), step)
+    clock_edges = np.arange(0, time[-1], period)
+    frame = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(20)]
+    for index, word in enumerate(words):
+        rise = (first_rise_edge + 4 * index + 0.5) * period
+        fall = rise + 2 * period
+        frame[(time >= rise) & (time < fall)] = vdd
+        for bit in range(20):
+            if word >> bit & 1:
+                bits[bit][(time >= rise + 0.1 * period) & (time < rise + 4 * period)] = vdd
+    return time, frame, bits, clock_edges
+
+
+def pack(lanes):
+    return sum(code << (5 * lane) for lane, code in enumerate(lanes))
+
+
+def test_decode_frames_lane_order_and_latency():
+    time, frame, bits, clock_edges = frame_record([pack([1, 2, 3, 4]), pack([5, 6, 7, 8])])
+    codes = measure.decode_frames(time, frame, bits, clock_edges, 1.2, latency=11)
+    # the first frame rose after clock edge 20, so lane l is the fine word of edge 9 + l
+    assert [codes[edge] for edge in range(9, 17)] == [1, 2, 3, 4, 5, 6, 7, 8]
+
+
+def test_decode_frames_rejects_codes_above_28():
+    time, frame, bits, clock_edges = frame_record([pack([29, 0, 0, 0])])
+    with pytest.raises(measure.MeasureError):
+        measure.decode_frames(time, frame, bits, clock_edges, 1.2)
+
+
+def test_decode_frames_needs_20_bits():
+    time, frame, bits, clock_edges = frame_record([pack([1, 1, 1, 1])])
+    with pytest.raises(measure.MeasureError):
+        measure.decode_frames(time, frame, bits[:19], clock_edges, 1.2)
+
+
+# settling
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 40e-9, 40001)
+    voltage = 0.5 * (1 - np.exp(-time / 2e-9))
+    # within 1% after 2 ns * ln(100)
+    assert measure.settle_time(time, voltage, 40e-9) == pytest.approx(2e-9 * np.log(100), rel=2e-3)
+
+
+def test_settle_time_ignores_what_follows_the_window():
+    time = np.linspace(0, 40e-9, 40001)
+    voltage = 0.5 * (1 - np.exp(-time / 2e-9))
+    voltage[time > 30e-9] += 0.1
+    assert measure.settle_time(time, voltage, 25e-9) == pytest.approx(2e-9 * np.log(100), rel=2e-3)
+
+
+def test_settle_time_fails_when_still_moving():
+    time = np.linspace(0, 10e-9, 1001)
+    voltage = time * 1e8 + 0.1
+    voltage[-1] = 10
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, voltage, 10e-9)
+
+
+# saturation margin
+
+def test_margin_picks_the_worst_unit_and_device():
+    drain_sink = np.array([[0.30, 0.25], [0.28, 0.26]])
+    vdss_sink = np.full((2, 2), 0.15)
+    drain_cascode = np.array([[0.50, 0.45], [0.48, 0.47]])
+    vdss_cascode = np.full((2, 2), 0.12)
+    # sinks: 0.15 0.10 0.13 0.11, cascodes: 0.08 0.08 0.08 0.09
+    assert measure.saturation_margin(drain_sink, vdss_sink, drain_cascode, vdss_cascode) == pytest.approx(0.08)
+
+
+def test_margin_worst_found_in_either_order():
+    a = np.array([[0.30], [0.20]])
+    b = np.array([[0.20], [0.30]])
+    vdss = np.full((2, 1), 0.15)
+    cascode = np.full((2, 1), 0.60)
+    assert measure.saturation_margin(a, vdss, cascode, vdss) == pytest.approx(0.05)
+    assert measure.saturation_margin(b, vdss, cascode, vdss) == pytest.approx(0.05)
+
+
+def test_margin_can_be_negative():
+    one = np.array([[0.10]])
+    assert measure.saturation_margin(one, one * 1.5, one * 5, one) < 0
+
+
+def test_margin_rejects_unequal_shapes():
+    with pytest.raises(measure.MeasureError):
+        measure.saturation_margin(np.zeros((2, 2)), np.zeros((2, 1)), np.zeros((2, 2)), np.zeros((2, 2)))
+
+
+# power
+
+def test_power_known_answer():
+    ones = np.ones(10)
+    assert measure.power_mw(1.2, 5e-3 * ones, 0.3e-3 * ones, 0.3e-3 * ones, 0.664e-3 * ones) == pytest.approx(7.5168)
+
+
+def test_power_follows_iref():
+    ones = np.ones(10)
+    base = measure.power_mw(1.2, 5e-3 * ones, 0.3e-3 * ones, 0.3e-3 * ones, 0.664e-3 * ones)
+    more = measure.power_mw(1.2, 5e-3 * ones, 0.3e-3 * ones, 0.3e-3 * ones, 1.664e-3 * ones)
+    assert more - base == pytest.approx(1.2)
+
+
+def test_power_rejects_nan():
+    ones = np.ones(3)
+    with pytest.raises(measure.MeasureError):
+        measure.power_mw(1.2, ones, ones * np.nan, ones, ones)
+
+
+# reading ngspice output
+
+def test_read_wrdata_case():
+    table = measure.read_wrdata(os.path.join(CASES, "wrdata_small.txt"))
+    assert table["time"][-1] == pytest.approx(3e-9)
+    assert table["v(p1)"][1] == pytest.approx(1.2)
+
+
+def test_read_wrdata_garbled(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path))
+
+
+def test_read_wrdata_short_row(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path))
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "none.txt"))
+
+
+def test_missing_column():
+    with pytest.raises(measure.MeasureError):
+        measure.column({"time": np.zeros(2)}, "v(q0)")
