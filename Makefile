@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist rtl test staircase signoff clean
+.PHONY: all netlist rtl test staircase signoff check clean
 
 all: netlist rtl
 
@@ -36,6 +36,9 @@ staircase: all
 
 signoff: all
 	signoff run signoff/adc.toml
+
+# everything that CI runs after the build
+check: test signoff
 
 clean:
 	rm -rf build

@@ -70,7 +70,8 @@ cwcb12 CB12 0 25f
 cwc13 C13 0 25f
 cwcb13 CB13 0 25f
 
-.options method=gear
+* KLU runs this circuit about a third faster than the sparse solver
+.options klu
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ Every ring at the ends of its full scale, loaded by its flip-flops
 .param vco_case = 0
 .param coarse_p = {vco_case == 1 ? 0.65 : (vco_case == 2 ? 1.09 : 1.05)}
 .param coarse_n = {vco_case == 1 ? 1.05 : (vco_case == 2 ? 0.61 : 0.65)}
-.param fine_vd = {vco_case < 2 ? full_scale : -full_scale}
+.param fine_vd = {vco_case < 2 ? full_scale : 0 - full_scale}
 .param p_on = {vco_case == 0 ? 5 : (vco_case == 1 ? 7 : (vco_case == 2 ? 3 : 1))}
 .param n_on = {vco_case == 0 ? 3 : (vco_case == 1 ? 1 : (vco_case == 2 ? 5 : 7))}
 
@@ -109,7 +109,8 @@ cwcb12 CB12 0 25f
 cwc13 C13 0 25f
 cwcb13 CB13 0 25f
 
-.options method=gear
+* KLU runs this circuit about a third faster than the sparse solver
+.options klu
 
 .control
 set num_threads=1
@@ -122,7 +123,7 @@ foreach case 0 1 2 3
   alterparam vco_case = $case
   reset
   tran 20p 34n
-  wrdata vco_case$case.txt v(xqc.p1) v(xqc.n1) v(xqf.p1) v(xqf.n1) v(RESP) v(RESN) v(xqc.xvp.xa) v(xqc.xvp.sa) @n.xqc.xvp.xmin.nsg13_lv_nmos[vdss]
+  wrdata vco_case_$case v(xqc.p1) v(xqc.n1) v(xqf.p1) v(xqf.n1) v(RESP) v(RESN) v(xqc.xvp.xa) v(xqc.xvp.sa) @n.xqc.xvp.xmin.nsg13_lv_nmos[vdss]
 end
 quit
 .endc

@@ -11,7 +11,7 @@ START, STOP = 8e-9, 34e-9
 
 
 def main(folder, vdd):
-    runs = [measure.read_wrdata(os.path.join(folder, f"vco_case{case}.txt")) for case in range(4)]
+    runs = [measure.read_wrdata(os.path.join(folder, f"vco_case_{case}")) for case in range(4)]
     freq = {}
     for case, run in enumerate(runs):
         time = measure.column(run, "time")

@@ -1,0 +1,75 @@
+# invring_twostep_adc
+
+A 10-bit, 16 MHz-bandwidth, two-step open-loop VCO ADC for the receive path of a wireline
+transceiver, on IHP SG13G2. It samples at 1.28 GHz (OSR 40) and has no amplifier. A coarse VCO
+quantizer converts the input, a current-steering DAC and two rppd resistors subtract the coarse word
+from the input, and a fine VCO quantizer converts the residue. Path 2 (DAC, resistors and fine
+quantizer) has unity gain, so the coarse quantizer's distortion, noise and quantization error cancel
+when the two words are added. The architecture follows the conference paper on a two-step open-loop
+VCO-based ADC in 40 nm CMOS (sections II and III).
+
+```
+ INP,INN ──┬──────────────► coarse quantizer ──── C[13:0] ──┬──► z^-2 ──┐
+  (25 Ω)   │                 (2 vco, 14 saff,               │           │
+           │                  28 tspc, 14 xor)              │           ▼
+           │  R (rppd)                                      ▼        encoder ──► 4 × CODE[4:0]
+           └──/\/\──► RESP,RESN ◄──── dac_array (14 cascoded sinks) │           ▲   at 320 MHz
+                          │                                         │           │
+                          └──────► fine quantizer (same cells) ──── F[13:0] ────┘
+```
+
+Each quantizer has two 7-stage current-starved ring VCOs (one per input), whose 14 taps are sampled
+by sense-amplifier flip-flops against VDD/2. Per tap, a TSPC flip-flop keeps the last sample, an XOR
+of the new and the last sample marks a toggle, and a second TSPC registers that mark. The count of
+marks in a ring's seven taps is the number of its edges in one clock. Each coarse mark steers one
+DAC unit of 41.5 uA, so unit mismatch is rotated by the ring and first-order shaped. The encoder adds
+the coarse word of two clocks earlier to the fine word and gives four 5-bit codes (0 to 28) a frame
+at 320 MHz.
+
+## Results
+
+Figures at the typical corner (tt, 1.2 V, 27 C) from the schematic (xschem leaf cells with estimated
+wire loads, SPICE levels above them). None comes from an extracted layout or the model yet.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| staircase_tt | at most 0.5 LSB | pending | `signoff sim signoff/adc.toml converter --corner tt` |
+
+## Use
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | input | 0.85 V common mode, 800 mVpp differential full scale, from a 25 Ohm source each |
+| CKIN | input | 1.28 GHz clock, full swing |
+| IREF | input | 664 uA (16 units) into the pin |
+| T0..T4 | input | static VCO-gain trim, code 0 to 31, slope (24 + code)/40 |
+| C0..C13, F0..F13 | output | coarse and fine toggle words to the encoder |
+
+The trim code of each corner is listed in `spice/trim_codes.spice`.
+
+## Tools and commands
+
+The project needs the sign-off command `signoff`, which is installed on the build machine. Only a
+run whose last line reads SIGNOFF PASS is signed off. It also needs xschem, ngspice (with XSPICE and
+the Icarus shim for d_cosim), Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3
+with numpy, scipy, matplotlib and pytest.
+
+    make staircase    # converter at the typical corner, prints its staircase
+    make check        # the tests (make test), then signoff run on signoff/adc.toml
+
+`make test` is the test command. `.ci/run` installs what it uses, builds the netlists and the RTL,
+runs `make test`, and then `signoff run` on every configuration in `signoff/`. Rows that are not met
+yet and parts that are not built yet are listed in `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: vco, saff, tspc, xor, dac_array, clkbuf |
+| spice/ | quantizer and adc levels, trim codes |
+| benches/ | ngspice decks and the scripts that compute their figures |
+| rtl/, tb/ | encoder and its Icarus bench |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | tests of the measurements and the encoder bench |
+| doc/ | design review, design failures |
