@@ -35,7 +35,7 @@ def main(folder, vdd):
     staircase_start = clock_edges[FIRST_EDGE]
     settle = max(
         measure.settle_time(bias_time, measure.column(bias, name), staircase_start)
-        for name in ("v(iref)", "v(xadc.xdac.vbn)", "v(xadc.ibc)", "v(xadc.ibf)")
+        for name in ("v(iref)", "v(xadc.xdac.vbn)", "v(xadc.ibc)", "v(xadc.ibf)", "v(xadc.xqc.cm)", "v(xadc.xqf.cm)")
     )
 
     window = bias_time >= staircase_start

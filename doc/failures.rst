@@ -39,3 +39,22 @@ NMOS legs after a PMOS-to-NMOS copy. The two paths had different drain voltages,
 modulation scaled them by 1.17 and 1.23 and left 50 uA of the replica current unsubtracted at the
 input common mode. Both currents now go through identical PMOS leg banks with the same trim switches,
 and only the replica's trimmed current passes one fixed 1:1 NMOS mirror.
+
+DAC switching node loads the residue
+------------------------------------
+
+The first path-2 run at tt gave a gain of 0.53. The mean residue was 21% below what the mean coarse
+word asks of the DAC. Each unit's switch common source swings between the two residue nodes when it
+changes side, and its charge (about 30 fF times the residue) is taken from the higher node. With
+about seven units changing side each clock this acts as a switched-capacitor resistor of a few
+kOhm across the residue. The switches went from 8 um to 3 um, which cut the loss with four units
+toggling every clock from 11% to 4% (DAC with TSPC drivers, tt). What is left is a gain error that
+the trim absorbs, and a small dependence on the toggle rate.
+
+SAFF input loads the ring
+-------------------------
+
+The SAFF's input transistor of 4 um by 0.3 um added about 18 fF to each tap and lowered the ring
+from 365 to 224 MHz at the input common mode, which cut the VCO gain by the same share. Tap
+sampling needs little offset accuracy, since the tap slews at about 10 mV/ps, so the input pair went
+to 1 um by 0.13 um. The ring then runs at 337 MHz.

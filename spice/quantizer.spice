@@ -9,10 +9,10 @@ xrref2 ref VSS VSS rhigh w=0.5e-6 l=17e-6 m=1 b=0
 xcref VSS ref VSS VSS sg13_lv_nmos w=5u l=5u ng=2 m=1
 
 * input common mode for the replicas
-* 100k each loads a 1k residue source by 1%, which the trim absorbs
-xrcm1 INP cm VSS rhigh w=0.5e-6 l=34e-6 m=1 b=0
-xrcm2 INN cm VSS rhigh w=0.5e-6 l=34e-6 m=1 b=0
-xccm VSS cm VSS VSS sg13_lv_nmos w=5u l=5u ng=2 m=1
+* 20k each keeps the node's time constant near 6 ns with the replica gates on it. Across the
+* residue the pair loads a 1k source by 5%, a linear gain error that the trim absorbs.
+xrcm1 INP cm VSS rhigh w=0.5e-6 l=6.8e-6 m=1 b=0
+xrcm2 INN cm VSS rhigh w=0.5e-6 l=6.8e-6 m=1 b=0
 
 * rings
 xvp VDD VSS INP cm IBIAS T0 T1 T2 T3 T4 p1 p2 p3 p4 p5 p6 p7 vco

@@ -57,18 +57,18 @@ C {capa.sym} -150 -300 0 0 {name=CRESN m=1 value=45f}
 C {lab_pin.sym} -150 -330 0 0 {name=l7 lab=RESN}
 C {lab_pin.sym} -150 -270 0 0 {name=l8 lab=VSS}
 T {wire estimate, 220 um} -130 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MSWC0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MSWC0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l9 lab=RESP}
 C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=C0}
 C {lab_pin.sym} 20 -270 0 1 {name=l11 lab=nc0}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 lab=VSS}
-T {W=8u: 20 mV drop at slow} -60 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -300 0 0 {name=MSWB0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} -60 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -300 0 0 {name=MSWB0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 -330 0 1 {name=l13 lab=RESN}
 C {lab_pin.sym} 130 -300 0 0 {name=l14 lab=CB0}
 C {lab_pin.sym} 170 -270 0 1 {name=l15 lab=nc0}
 C {lab_pin.sym} 170 -300 0 1 {name=l16 lab=VSS}
-T {W=8u: 20 mV drop at slow} 90 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 90 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MCASC0 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l17 lab=nc0}
 C {lab_pin.sym} -20 -150 0 0 {name=l18 lab=IREF}
@@ -85,18 +85,18 @@ C {capa.sym} 150 -150 0 0 {name=CNC0 m=1 value=3f}
 C {lab_pin.sym} 150 -180 0 0 {name=l25 lab=nc0}
 C {lab_pin.sym} 150 -120 0 0 {name=l26 lab=VSS}
 T {wire estimate, 15 um} 170 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MSWC1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MSWC1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l27 lab=RESP}
 C {lab_pin.sym} 280 -300 0 0 {name=l28 lab=C1}
 C {lab_pin.sym} 320 -270 0 1 {name=l29 lab=nc1}
 C {lab_pin.sym} 320 -300 0 1 {name=l30 lab=VSS}
-T {W=8u: 20 mV drop at slow} 240 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -300 0 0 {name=MSWB1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 240 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -300 0 0 {name=MSWB1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 -330 0 1 {name=l31 lab=RESN}
 C {lab_pin.sym} 430 -300 0 0 {name=l32 lab=CB1}
 C {lab_pin.sym} 470 -270 0 1 {name=l33 lab=nc1}
 C {lab_pin.sym} 470 -300 0 1 {name=l34 lab=VSS}
-T {W=8u: 20 mV drop at slow} 390 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 390 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=MCASC1 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l35 lab=nc1}
 C {lab_pin.sym} 280 -150 0 0 {name=l36 lab=IREF}
@@ -113,18 +113,18 @@ C {capa.sym} 450 -150 0 0 {name=CNC1 m=1 value=3f}
 C {lab_pin.sym} 450 -180 0 0 {name=l43 lab=nc1}
 C {lab_pin.sym} 450 -120 0 0 {name=l44 lab=VSS}
 T {wire estimate, 15 um} 470 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MSWC2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MSWC2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l45 lab=RESP}
 C {lab_pin.sym} 580 -300 0 0 {name=l46 lab=C2}
 C {lab_pin.sym} 620 -270 0 1 {name=l47 lab=nc2}
 C {lab_pin.sym} 620 -300 0 1 {name=l48 lab=VSS}
-T {W=8u: 20 mV drop at slow} 540 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -300 0 0 {name=MSWB2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 540 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -300 0 0 {name=MSWB2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -330 0 1 {name=l49 lab=RESN}
 C {lab_pin.sym} 730 -300 0 0 {name=l50 lab=CB2}
 C {lab_pin.sym} 770 -270 0 1 {name=l51 lab=nc2}
 C {lab_pin.sym} 770 -300 0 1 {name=l52 lab=VSS}
-T {W=8u: 20 mV drop at slow} 690 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 690 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MCASC2 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l53 lab=nc2}
 C {lab_pin.sym} 580 -150 0 0 {name=l54 lab=IREF}
@@ -141,18 +141,18 @@ C {capa.sym} 750 -150 0 0 {name=CNC2 m=1 value=3f}
 C {lab_pin.sym} 750 -180 0 0 {name=l61 lab=nc2}
 C {lab_pin.sym} 750 -120 0 0 {name=l62 lab=VSS}
 T {wire estimate, 15 um} 770 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MSWC3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MSWC3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l63 lab=RESP}
 C {lab_pin.sym} 880 -300 0 0 {name=l64 lab=C3}
 C {lab_pin.sym} 920 -270 0 1 {name=l65 lab=nc3}
 C {lab_pin.sym} 920 -300 0 1 {name=l66 lab=VSS}
-T {W=8u: 20 mV drop at slow} 840 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -300 0 0 {name=MSWB3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 840 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -300 0 0 {name=MSWB3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 -330 0 1 {name=l67 lab=RESN}
 C {lab_pin.sym} 1030 -300 0 0 {name=l68 lab=CB3}
 C {lab_pin.sym} 1070 -270 0 1 {name=l69 lab=nc3}
 C {lab_pin.sym} 1070 -300 0 1 {name=l70 lab=VSS}
-T {W=8u: 20 mV drop at slow} 990 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 990 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MCASC3 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 1 {name=l71 lab=nc3}
 C {lab_pin.sym} 880 -150 0 0 {name=l72 lab=IREF}
@@ -169,18 +169,18 @@ C {capa.sym} 1050 -150 0 0 {name=CNC3 m=1 value=3f}
 C {lab_pin.sym} 1050 -180 0 0 {name=l79 lab=nc3}
 C {lab_pin.sym} 1050 -120 0 0 {name=l80 lab=VSS}
 T {wire estimate, 15 um} 1070 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MSWC4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MSWC4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l81 lab=RESP}
 C {lab_pin.sym} 1180 -300 0 0 {name=l82 lab=C4}
 C {lab_pin.sym} 1220 -270 0 1 {name=l83 lab=nc4}
 C {lab_pin.sym} 1220 -300 0 1 {name=l84 lab=VSS}
-T {W=8u: 20 mV drop at slow} 1140 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -300 0 0 {name=MSWB4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 1140 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -300 0 0 {name=MSWB4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 -330 0 1 {name=l85 lab=RESN}
 C {lab_pin.sym} 1330 -300 0 0 {name=l86 lab=CB4}
 C {lab_pin.sym} 1370 -270 0 1 {name=l87 lab=nc4}
 C {lab_pin.sym} 1370 -300 0 1 {name=l88 lab=VSS}
-T {W=8u: 20 mV drop at slow} 1290 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 1290 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=MCASC4 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 1 {name=l89 lab=nc4}
 C {lab_pin.sym} 1180 -150 0 0 {name=l90 lab=IREF}
@@ -197,18 +197,18 @@ C {capa.sym} 1350 -150 0 0 {name=CNC4 m=1 value=3f}
 C {lab_pin.sym} 1350 -180 0 0 {name=l97 lab=nc4}
 C {lab_pin.sym} 1350 -120 0 0 {name=l98 lab=VSS}
 T {wire estimate, 15 um} 1370 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MSWC5 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MSWC5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 1 {name=l99 lab=RESP}
 C {lab_pin.sym} 1480 -300 0 0 {name=l100 lab=C5}
 C {lab_pin.sym} 1520 -270 0 1 {name=l101 lab=nc5}
 C {lab_pin.sym} 1520 -300 0 1 {name=l102 lab=VSS}
-T {W=8u: 20 mV drop at slow} 1440 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -300 0 0 {name=MSWB5 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 1440 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -300 0 0 {name=MSWB5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1670 -330 0 1 {name=l103 lab=RESN}
 C {lab_pin.sym} 1630 -300 0 0 {name=l104 lab=CB5}
 C {lab_pin.sym} 1670 -270 0 1 {name=l105 lab=nc5}
 C {lab_pin.sym} 1670 -300 0 1 {name=l106 lab=VSS}
-T {W=8u: 20 mV drop at slow} 1590 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 1590 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MCASC5 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -180 0 1 {name=l107 lab=nc5}
 C {lab_pin.sym} 1480 -150 0 0 {name=l108 lab=IREF}
@@ -225,18 +225,18 @@ C {capa.sym} 1650 -150 0 0 {name=CNC5 m=1 value=3f}
 C {lab_pin.sym} 1650 -180 0 0 {name=l115 lab=nc5}
 C {lab_pin.sym} 1650 -120 0 0 {name=l116 lab=VSS}
 T {wire estimate, 15 um} 1670 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=MSWC6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=MSWC6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=l117 lab=RESP}
 C {lab_pin.sym} 1780 -300 0 0 {name=l118 lab=C6}
 C {lab_pin.sym} 1820 -270 0 1 {name=l119 lab=nc6}
 C {lab_pin.sym} 1820 -300 0 1 {name=l120 lab=VSS}
-T {W=8u: 20 mV drop at slow} 1740 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1950 -300 0 0 {name=MSWB6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 1740 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 -300 0 0 {name=MSWB6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1970 -330 0 1 {name=l121 lab=RESN}
 C {lab_pin.sym} 1930 -300 0 0 {name=l122 lab=CB6}
 C {lab_pin.sym} 1970 -270 0 1 {name=l123 lab=nc6}
 C {lab_pin.sym} 1970 -300 0 1 {name=l124 lab=VSS}
-T {W=8u: 20 mV drop at slow} 1890 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 1890 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -150 0 0 {name=MCASC6 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l125 lab=nc6}
 C {lab_pin.sym} 1780 -150 0 0 {name=l126 lab=IREF}
@@ -253,18 +253,18 @@ C {capa.sym} 1950 -150 0 0 {name=CNC6 m=1 value=3f}
 C {lab_pin.sym} 1950 -180 0 0 {name=l133 lab=nc6}
 C {lab_pin.sym} 1950 -120 0 0 {name=l134 lab=VSS}
 T {wire estimate, 15 um} 1970 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=MSWC7 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=MSWC7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 1 {name=l135 lab=RESN}
 C {lab_pin.sym} 2080 -300 0 0 {name=l136 lab=C7}
 C {lab_pin.sym} 2120 -270 0 1 {name=l137 lab=nc7}
 C {lab_pin.sym} 2120 -300 0 1 {name=l138 lab=VSS}
-T {W=8u: 20 mV drop at slow} 2040 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -300 0 0 {name=MSWB7 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 2040 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -300 0 0 {name=MSWB7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 -330 0 1 {name=l139 lab=RESP}
 C {lab_pin.sym} 2230 -300 0 0 {name=l140 lab=CB7}
 C {lab_pin.sym} 2270 -270 0 1 {name=l141 lab=nc7}
 C {lab_pin.sym} 2270 -300 0 1 {name=l142 lab=VSS}
-T {W=8u: 20 mV drop at slow} 2190 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 2190 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -150 0 0 {name=MCASC7 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -180 0 1 {name=l143 lab=nc7}
 C {lab_pin.sym} 2080 -150 0 0 {name=l144 lab=IREF}
@@ -281,18 +281,18 @@ C {capa.sym} 2250 -150 0 0 {name=CNC7 m=1 value=3f}
 C {lab_pin.sym} 2250 -180 0 0 {name=l151 lab=nc7}
 C {lab_pin.sym} 2250 -120 0 0 {name=l152 lab=VSS}
 T {wire estimate, 15 um} 2270 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=MSWC8 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=MSWC8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 1 {name=l153 lab=RESN}
 C {lab_pin.sym} 2380 -300 0 0 {name=l154 lab=C8}
 C {lab_pin.sym} 2420 -270 0 1 {name=l155 lab=nc8}
 C {lab_pin.sym} 2420 -300 0 1 {name=l156 lab=VSS}
-T {W=8u: 20 mV drop at slow} 2340 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 -300 0 0 {name=MSWB8 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 2340 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 -300 0 0 {name=MSWB8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2570 -330 0 1 {name=l157 lab=RESP}
 C {lab_pin.sym} 2530 -300 0 0 {name=l158 lab=CB8}
 C {lab_pin.sym} 2570 -270 0 1 {name=l159 lab=nc8}
 C {lab_pin.sym} 2570 -300 0 1 {name=l160 lab=VSS}
-T {W=8u: 20 mV drop at slow} 2490 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 2490 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -150 0 0 {name=MCASC8 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -180 0 1 {name=l161 lab=nc8}
 C {lab_pin.sym} 2380 -150 0 0 {name=l162 lab=IREF}
@@ -309,18 +309,18 @@ C {capa.sym} 2550 -150 0 0 {name=CNC8 m=1 value=3f}
 C {lab_pin.sym} 2550 -180 0 0 {name=l169 lab=nc8}
 C {lab_pin.sym} 2550 -120 0 0 {name=l170 lab=VSS}
 T {wire estimate, 15 um} 2570 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -300 0 0 {name=MSWC9 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -300 0 0 {name=MSWC9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -330 0 1 {name=l171 lab=RESN}
 C {lab_pin.sym} 2680 -300 0 0 {name=l172 lab=C9}
 C {lab_pin.sym} 2720 -270 0 1 {name=l173 lab=nc9}
 C {lab_pin.sym} 2720 -300 0 1 {name=l174 lab=VSS}
-T {W=8u: 20 mV drop at slow} 2640 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2850 -300 0 0 {name=MSWB9 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 2640 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 -300 0 0 {name=MSWB9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2870 -330 0 1 {name=l175 lab=RESP}
 C {lab_pin.sym} 2830 -300 0 0 {name=l176 lab=CB9}
 C {lab_pin.sym} 2870 -270 0 1 {name=l177 lab=nc9}
 C {lab_pin.sym} 2870 -300 0 1 {name=l178 lab=VSS}
-T {W=8u: 20 mV drop at slow} 2790 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 2790 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -150 0 0 {name=MCASC9 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -180 0 1 {name=l179 lab=nc9}
 C {lab_pin.sym} 2680 -150 0 0 {name=l180 lab=IREF}
@@ -337,18 +337,18 @@ C {capa.sym} 2850 -150 0 0 {name=CNC9 m=1 value=3f}
 C {lab_pin.sym} 2850 -180 0 0 {name=l187 lab=nc9}
 C {lab_pin.sym} 2850 -120 0 0 {name=l188 lab=VSS}
 T {wire estimate, 15 um} 2870 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -300 0 0 {name=MSWC10 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -300 0 0 {name=MSWC10 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -330 0 1 {name=l189 lab=RESN}
 C {lab_pin.sym} 2980 -300 0 0 {name=l190 lab=C10}
 C {lab_pin.sym} 3020 -270 0 1 {name=l191 lab=nc10}
 C {lab_pin.sym} 3020 -300 0 1 {name=l192 lab=VSS}
-T {W=8u: 20 mV drop at slow} 2940 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3150 -300 0 0 {name=MSWB10 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 2940 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 -300 0 0 {name=MSWB10 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3170 -330 0 1 {name=l193 lab=RESP}
 C {lab_pin.sym} 3130 -300 0 0 {name=l194 lab=CB10}
 C {lab_pin.sym} 3170 -270 0 1 {name=l195 lab=nc10}
 C {lab_pin.sym} 3170 -300 0 1 {name=l196 lab=VSS}
-T {W=8u: 20 mV drop at slow} 3090 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 3090 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -150 0 0 {name=MCASC10 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -180 0 1 {name=l197 lab=nc10}
 C {lab_pin.sym} 2980 -150 0 0 {name=l198 lab=IREF}
@@ -365,18 +365,18 @@ C {capa.sym} 3150 -150 0 0 {name=CNC10 m=1 value=3f}
 C {lab_pin.sym} 3150 -180 0 0 {name=l205 lab=nc10}
 C {lab_pin.sym} 3150 -120 0 0 {name=l206 lab=VSS}
 T {wire estimate, 15 um} 3170 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -300 0 0 {name=MSWC11 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -300 0 0 {name=MSWC11 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 -330 0 1 {name=l207 lab=RESN}
 C {lab_pin.sym} 3280 -300 0 0 {name=l208 lab=C11}
 C {lab_pin.sym} 3320 -270 0 1 {name=l209 lab=nc11}
 C {lab_pin.sym} 3320 -300 0 1 {name=l210 lab=VSS}
-T {W=8u: 20 mV drop at slow} 3240 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -300 0 0 {name=MSWB11 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 3240 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -300 0 0 {name=MSWB11 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3470 -330 0 1 {name=l211 lab=RESP}
 C {lab_pin.sym} 3430 -300 0 0 {name=l212 lab=CB11}
 C {lab_pin.sym} 3470 -270 0 1 {name=l213 lab=nc11}
 C {lab_pin.sym} 3470 -300 0 1 {name=l214 lab=VSS}
-T {W=8u: 20 mV drop at slow} 3390 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 3390 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -150 0 0 {name=MCASC11 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 -180 0 1 {name=l215 lab=nc11}
 C {lab_pin.sym} 3280 -150 0 0 {name=l216 lab=IREF}
@@ -393,18 +393,18 @@ C {capa.sym} 3450 -150 0 0 {name=CNC11 m=1 value=3f}
 C {lab_pin.sym} 3450 -180 0 0 {name=l223 lab=nc11}
 C {lab_pin.sym} 3450 -120 0 0 {name=l224 lab=VSS}
 T {wire estimate, 15 um} 3470 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -300 0 0 {name=MSWC12 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -300 0 0 {name=MSWC12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -330 0 1 {name=l225 lab=RESN}
 C {lab_pin.sym} 3580 -300 0 0 {name=l226 lab=C12}
 C {lab_pin.sym} 3620 -270 0 1 {name=l227 lab=nc12}
 C {lab_pin.sym} 3620 -300 0 1 {name=l228 lab=VSS}
-T {W=8u: 20 mV drop at slow} 3540 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3750 -300 0 0 {name=MSWB12 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 3540 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3750 -300 0 0 {name=MSWB12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3770 -330 0 1 {name=l229 lab=RESP}
 C {lab_pin.sym} 3730 -300 0 0 {name=l230 lab=CB12}
 C {lab_pin.sym} 3770 -270 0 1 {name=l231 lab=nc12}
 C {lab_pin.sym} 3770 -300 0 1 {name=l232 lab=VSS}
-T {W=8u: 20 mV drop at slow} 3690 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 3690 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -150 0 0 {name=MCASC12 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -180 0 1 {name=l233 lab=nc12}
 C {lab_pin.sym} 3580 -150 0 0 {name=l234 lab=IREF}
@@ -421,18 +421,18 @@ C {capa.sym} 3750 -150 0 0 {name=CNC12 m=1 value=3f}
 C {lab_pin.sym} 3750 -180 0 0 {name=l241 lab=nc12}
 C {lab_pin.sym} 3750 -120 0 0 {name=l242 lab=VSS}
 T {wire estimate, 15 um} 3770 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -300 0 0 {name=MSWC13 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -300 0 0 {name=MSWC13 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -330 0 1 {name=l243 lab=RESN}
 C {lab_pin.sym} 3880 -300 0 0 {name=l244 lab=C13}
 C {lab_pin.sym} 3920 -270 0 1 {name=l245 lab=nc13}
 C {lab_pin.sym} 3920 -300 0 1 {name=l246 lab=VSS}
-T {W=8u: 20 mV drop at slow} 3840 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4050 -300 0 0 {name=MSWB13 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 3840 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4050 -300 0 0 {name=MSWB13 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4070 -330 0 1 {name=l247 lab=RESP}
 C {lab_pin.sym} 4030 -300 0 0 {name=l248 lab=CB13}
 C {lab_pin.sym} 4070 -270 0 1 {name=l249 lab=nc13}
 C {lab_pin.sym} 4070 -300 0 1 {name=l250 lab=VSS}
-T {W=8u: 20 mV drop at slow} 3990 -260 0 0 0.15 0.15 {}
+T {W=3u: 30 mV drop at slow, little charge to move on nc} 3990 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -150 0 0 {name=MCASC13 l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -180 0 1 {name=l251 lab=nc13}
 C {lab_pin.sym} 3880 -150 0 0 {name=l252 lab=IREF}
