@@ -8,7 +8,7 @@ Converter at four DC levels, from a supply ramp, with the encoder co-simulated
 .param fs = 1.28e9
 .param tclk = {1/fs}
 .param full_scale = 0.4
-.param first_edge = 16
+.param first_edge = 18
 .param level0 = -0.9
 .param level1 = -0.3
 .param level2 = 0.3
@@ -76,7 +76,7 @@ set num_threads=1
 save v(CKIN) v(FRAME) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5)
 save v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 save v(Q14) v(Q15) v(Q16) v(Q17) v(Q18) v(Q19) v(IREF) v(xadc.xdac.vbn)
-save v(xadc.ibc) v(xadc.ibf) v(xadc.resp) v(xadc.resn) i(vdd) i(vinp) i(vinn) i(viref)
+save v(xadc.xqc.cm) v(xadc.xqf.cm) v(xadc.ibc) v(xadc.ibf) v(xadc.resp) v(xadc.resn) i(vdd) i(vinp) i(vinn) i(viref)
 save v(xadc.xdac.ns0) v(xadc.xdac.nc0) @n.xsp0.xsink.nsg13_lv_nmos[vdss] @n.xsp0.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns1) v(xadc.xdac.nc1) @n.xsp1.xsink.nsg13_lv_nmos[vdss] @n.xsp1.xcascode.nsg13_lv_nmos[vdss]
 save v(xadc.xdac.ns2) v(xadc.xdac.nc2) @n.xsp2.xsink.nsg13_lv_nmos[vdss] @n.xsp2.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns3) v(xadc.xdac.nc3) @n.xsp3.xsink.nsg13_lv_nmos[vdss] @n.xsp3.xcascode.nsg13_lv_nmos[vdss]
 save v(xadc.xdac.ns4) v(xadc.xdac.nc4) @n.xsp4.xsink.nsg13_lv_nmos[vdss] @n.xsp4.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns5) v(xadc.xdac.nc5) @n.xsp5.xsink.nsg13_lv_nmos[vdss] @n.xsp5.xcascode.nsg13_lv_nmos[vdss]
@@ -84,8 +84,8 @@ save v(xadc.xdac.ns6) v(xadc.xdac.nc6) @n.xsp6.xsink.nsg13_lv_nmos[vdss] @n.xsp6
 save v(xadc.xdac.ns8) v(xadc.xdac.nc8) @n.xsp8.xsink.nsg13_lv_nmos[vdss] @n.xsp8.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns9) v(xadc.xdac.nc9) @n.xsp9.xsink.nsg13_lv_nmos[vdss] @n.xsp9.xcascode.nsg13_lv_nmos[vdss]
 save v(xadc.xdac.ns10) v(xadc.xdac.nc10) @n.xsp10.xsink.nsg13_lv_nmos[vdss] @n.xsp10.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns11) v(xadc.xdac.nc11) @n.xsp11.xsink.nsg13_lv_nmos[vdss] @n.xsp11.xcascode.nsg13_lv_nmos[vdss]
 save v(xadc.xdac.ns12) v(xadc.xdac.nc12) @n.xsp12.xsink.nsg13_lv_nmos[vdss] @n.xsp12.xcascode.nsg13_lv_nmos[vdss] v(xadc.xdac.ns13) v(xadc.xdac.nc13) @n.xsp13.xsink.nsg13_lv_nmos[vdss] @n.xsp13.xcascode.nsg13_lv_nmos[vdss]
-* 80 clocks: 16 before the staircase, 48 of staircase, 16 for the encoder's latency
-tran 20p 62.5n
+* 82 clocks: 18 before the staircase, 48 of staircase, 16 for the encoder's latency
+tran 20p 64.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -8,7 +8,7 @@ import numpy as np
 import measure
 
 # bench timing, as in converter.sp
-FIRST_EDGE = 16
+FIRST_EDGE = 18
 LEVELS = [-0.9, -0.3, 0.3, 0.9]
 CLOCKS_PER_LEVEL = 12
 AVERAGED = 8
@@ -30,11 +30,12 @@ def main(folder, vdd):
     means = measure.level_means(codes, FIRST_EDGE + FINE_PERIOD_DELAY, len(LEVELS), CLOCKS_PER_LEVEL, AVERAGED)
     error, slope, offset = measure.staircase_error(LEVELS, means)
 
-    # bias lines must be within 1% of their value at the start of the staircase before it starts
+    # bias lines, averaged over a clock, must be within 1% of their value at the start of the staircase
     bias_time = measure.column(bias, "time")
     staircase_start = clock_edges[FIRST_EDGE]
+    period = float(np.median(np.diff(clock_edges)))
     settle = max(
-        measure.settle_time(bias_time, measure.column(bias, name), staircase_start)
+        measure.settle_time(bias_time, measure.column(bias, name), staircase_start, average=period)
         for name in ("v(iref)", "v(xadc.xdac.vbn)", "v(xadc.ibc)", "v(xadc.ibf)", "v(xadc.xqc.cm)", "v(xadc.xqf.cm)")
     )
 

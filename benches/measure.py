@@ -64,12 +64,21 @@ def frequency(time, voltage, threshold, start, stop):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def settle_time(time, voltage, until, tolerance=0.01, final_window=2e-9):
-    """Time from which the voltage stays within a fraction of its value at `until` (mean of the window before it)."""
+def settle_time(time, voltage, until, tolerance=0.01, final_window=2e-9, average=0.0):
+    """Time from which the voltage stays within a fraction of its value at `until` (mean of the window before it).
+
+    With `average` set to the clock period, the record is first averaged over one period, so that the
+    clock-rate ripple of a bias line is not taken for a lack of settling.
+    """
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
-    if time.size < 2 or until - time[0] <= final_window or until > time[-1]:
+    if time.size < 2 or until - time[0] <= final_window + average or until > time[-1]:
         raise MeasureError("record too short for the settling window")
+    if average > 0:
+        step = average / 50
+        uniform = np.arange(time[0], until + step / 2, step)
+        voltage = np.convolve(np.interp(uniform, time, voltage), np.ones(50) / 50, mode="valid")
+        time = uniform[49:]
     keep = time <= until
     time, voltage = time[keep], voltage[keep]
     final = voltage[time >= until - final_window].mean()

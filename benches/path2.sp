@@ -7,10 +7,10 @@ Path-2 gain with the DAC following the coarse quantizer's real word
 .param tclk = {1/fs}
 .param full_scale = 0.4
 
-* the coarse quantizer sees +-0.2 V differential from its own sources, the resistors see
+* the coarse quantizer sees +-0.25 V differential from its own sources, the resistors see
 * the common mode, so the residue is the DAC's share alone
-.param step_at = 26n
-.param coarse_vd = 0.2
+.param step_at = 29n
+.param coarse_vd = 0.25
 
 * supply and reference current
 vdd VDD 0 {vdd}
@@ -78,9 +78,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(xqc.p1) v(xqc.n1) v(xqf.p1) v(xqf.n1)
-tran 20p 50n
-wrdata path2_taps.txt v(xqc.p1) v(xqc.n1) v(xqf.p1) v(xqf.n1)
+save v(xqc.p1) v(xqc.p2) v(xqc.p3) v(xqc.p4) v(xqc.p5) v(xqc.p6) v(xqc.p7) v(xqc.n1) v(xqc.n2) v(xqc.n3) v(xqc.n4) v(xqc.n5) v(xqc.n6) v(xqc.n7) v(xqf.p1) v(xqf.p2) v(xqf.p3) v(xqf.p4) v(xqf.p5) v(xqf.p6) v(xqf.p7) v(xqf.n1) v(xqf.n2) v(xqf.n3) v(xqf.n4) v(xqf.n5) v(xqf.n6) v(xqf.n7)
+tran 20p 56n
+wrdata path2_taps.txt v(xqc.p1) v(xqc.p2) v(xqc.p3) v(xqc.p4) v(xqc.p5) v(xqc.p6) v(xqc.p7) v(xqc.n1) v(xqc.n2) v(xqc.n3) v(xqc.n4) v(xqc.n5) v(xqc.n6) v(xqc.n7) v(xqf.p1) v(xqf.p2) v(xqf.p3) v(xqf.p4) v(xqf.p5) v(xqf.p6) v(xqf.p7) v(xqf.n1) v(xqf.n2) v(xqf.n3) v(xqf.n4) v(xqf.n5) v(xqf.n6) v(xqf.n7)
 quit
 .endc
 .end

@@ -7,14 +7,16 @@ import measure
 
 FS = 1.28e9
 EDGES_PER_PERIOD = 14
-WINDOWS = ((8e-9, 26e-9), (32e-9, 50e-9))
+WINDOWS = ((8e-9, 29e-9), (33e-9, 56e-9))
 
 
 def mean_counts(table, vdd, start, stop):
     time = measure.column(table, "time")
+    # each tap sees the word's clock-to-clock ripple over a slightly different span, so the seven are averaged
     count = {}
-    for ring, node in (("cp", "v(xqc.p1)"), ("cn", "v(xqc.n1)"), ("fp", "v(xqf.p1)"), ("fn", "v(xqf.n1)")):
-        count[ring] = EDGES_PER_PERIOD * measure.frequency(time, measure.column(table, node), vdd / 2, start, stop) / FS
+    for ring, prefix in (("cp", "v(xqc.p"), ("cn", "v(xqc.n"), ("fp", "v(xqf.p"), ("fn", "v(xqf.n")):
+        taps = [measure.frequency(time, measure.column(table, f"{prefix}{tap})"), vdd / 2, start, stop) for tap in range(1, 8)]
+        count[ring] = EDGES_PER_PERIOD * sum(taps) / len(taps) / FS
     return count["cp"] - count["cn"], count["fp"] - count["fn"]
 
 

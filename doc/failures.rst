@@ -58,3 +58,34 @@ The SAFF's input transistor of 4 um by 0.3 um added about 18 fF to each tap and 
 from 365 to 224 MHz at the input common mode, which cut the VCO gain by the same share. Tap
 sampling needs little offset accuracy, since the tap slews at about 10 mV/ps, so the input pair went
 to 1 um by 0.13 um. The ring then runs at 337 MHz.
+
+Replica common-mode node pumped above VDD
+-----------------------------------------
+
+In the first converter run the rings stalled after 10 ns. The replica's gate node (the rhigh
+midpoint of the ring inputs) had risen to 1.25 V. While the sensor started, the replica transistor
+sat in triode and its channel charge, which falls as its drain and source rise, was pushed out
+through the gate into a node of 50 kOhm and 1.4 pF (70 ns). The replica then took more current
+than the input transistor and starved the ring. The node now has two 20 kOhm rhigh resistors and
+no added capacitor (about 6 ns), and a start-up transistor pulls each sensor's gate line low
+while its drain is low, so the sensors turn on within 3 ns of the supply.
+
+Sensor and bias lines settle slowly
+-----------------------------------
+
+With a 1.2 pF capacitor on the sensor's gate line the V-to-I took about 5 ns to follow an input
+step, longer than the four clocks that each staircase level allows. The capacitor was removed and
+the sensor and mirror legs went to L = 0.25 um, which cut the gate-line capacitance about four
+times. The ring then follows a step in about 2 ns (VCO alone, tt).
+
+Staircase depends on the trim code (open)
+-----------------------------------------
+
+At tt the staircase error was 0.18 LSB at trim code 16 (path-2 gain 0.84), 0.50 LSB at code 22
+(0.95) and 0.85 LSB at code 24 (1.00). After each input step the summed code overshoots by two to
+four codes for two or three clocks. The coarse ring reaches its new count after the V-to-I and ring
+bias delay (about two clocks), and the DAC's correction passes the fine ring's V-to-I with the same
+delay, while the encoder pairs the coarse word with the fine word of exactly two clocks later. The
+overshoot grows with the coarse step, and so with the trim code. A faster ring bias was tried
+(starving devices at L = 0.25 um), but their mirror accuracy dropped and the ring ran 30% slower,
+so it was reverted. The fix is still open and stands in the pending list.

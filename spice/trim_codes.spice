@@ -2,7 +2,7 @@
 * The slope of every VCO is (24 + code)/40 of its untrimmed value, so code 16 is unity.
 * Only the tt code has been chosen from a run so far. The slow and fast entries hold the
 * untrimmed code until their own search, and stand in the pending list.
-.param trim_tt = 16
+.param trim_tt = 23
 .param trim_slow = 16
 .param trim_fast = 16
 .param trim_code = {corner_index == 1 ? trim_slow : (corner_index == 2 ? trim_fast : trim_tt)}

@@ -157,6 +157,16 @@ def test_settle_time_ignores_what_follows_the_window():
     assert measure.settle_time(time, voltage, 25e-9) == pytest.approx(2e-9 * np.log(100), rel=2e-3)
 
 
+def test_settle_time_averages_clock_ripple():
+    time = np.linspace(0, 40e-9, 40001)
+    voltage = 0.5 * (1 - np.exp(-time / 2e-9)) + 0.02 * np.sin(2 * np.pi * 1.28e9 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, voltage, 40e-9)
+    settled = measure.settle_time(time, voltage, 40e-9, average=1 / 1.28e9)
+    # the one-period average lags by half a period
+    assert settled == pytest.approx(2e-9 * np.log(100) + 0.5 / 1.28e9, rel=0.05)
+
+
 def test_settle_time_fails_when_still_moving():
     time = np.linspace(0, 10e-9, 1001)
     voltage = time * 1e8 + 0.1

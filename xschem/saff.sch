@@ -4,9 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Sense-amplifier flip-flop: StrongARM latch with the clock switch split into the two input branches, then a NAND SR latch.} -120 -560 0 0 0.3 0.3 {}
-T {The input devices keep their channel through the clock cycle, so the clock edge moves almost no charge onto D.} -120 -530 0 0 0.3 0.3 {}
-T {D > REF pulls outm low and sets Q.} -120 -500 0 0 0.3 0.3 {}
+T {StrongARM latch with its clock switch split into the two input branches, NAND SR latch. D above REF sets Q.} -120 -560 0 0 0.3 0.3 {}
+T {M3 and M4 keep their channel through the whole cycle, so a clock edge moves almost no net charge onto D.} -120 -530 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l1 lab=yd}
 C {lab_pin.sym} -20 300 0 0 {name=l2 lab=D}
@@ -67,49 +66,49 @@ C {lab_pin.sym} 380 -260 0 0 {name=l38 lab=CK}
 C {lab_pin.sym} 420 -230 0 0 {name=l39 lab=outp}
 C {lab_pin.sym} 420 -260 0 0 {name=l40 lab=VDD}
 T {matches M9} 340 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -260 0 0 {name=M11 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -260 0 0 {name=M11 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -290 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 780 -260 0 0 {name=l42 lab=outm}
 C {lab_pin.sym} 820 -230 0 0 {name=l43 lab=Q}
 C {lab_pin.sym} 820 -260 0 0 {name=l44 lab=VDD}
-T {set, 0.8u drives about 8 fF (TSPC, XOR, 2 fF wire)} 740 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -260 0 0 {name=M12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {set, 1.2u: Q drives about 10 fF (TSPC, XOR, 2 fF wire) and must settle early for the XOR on slow} 740 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -260 0 0 {name=M12 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -290 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 980 -260 0 0 {name=l46 lab=QB}
 C {lab_pin.sym} 1020 -230 0 0 {name=l47 lab=Q}
 C {lab_pin.sym} 1020 -260 0 0 {name=l48 lab=VDD}
 T {latch feedback, as M11} 940 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -150 0 0 {name=l49 lab=Q}
 C {lab_pin.sym} 780 -120 0 0 {name=l50 lab=QB}
 C {lab_pin.sym} 820 -90 0 0 {name=l51 lab=na}
 C {lab_pin.sym} 820 -120 0 0 {name=l52 lab=VSS}
 T {feedback device on top so outm sees a load that does not depend on the latch state} 740 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 20 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 20 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -10 0 0 {name=l53 lab=na}
 C {lab_pin.sym} 780 20 0 0 {name=l54 lab=outm}
 C {lab_pin.sym} 820 50 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 820 20 0 0 {name=l56 lab=VSS}
-T {0.6u series pair, Q falls in about 100 ps on slow} 740 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -260 0 0 {name=M15 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u series pair, the second latch transition is on the critical path to TSPC2} 740 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -260 0 0 {name=M15 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -290 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1180 -260 0 0 {name=l58 lab=outp}
 C {lab_pin.sym} 1220 -230 0 0 {name=l59 lab=QB}
 C {lab_pin.sym} 1220 -260 0 0 {name=l60 lab=VDD}
 T {reset, matches M11} 1140 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -260 0 0 {name=M16 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -260 0 0 {name=M16 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -290 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1380 -260 0 0 {name=l62 lab=Q}
 C {lab_pin.sym} 1420 -230 0 0 {name=l63 lab=QB}
 C {lab_pin.sym} 1420 -260 0 0 {name=l64 lab=VDD}
 T {matches M12} 1340 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -150 0 0 {name=l65 lab=QB}
 C {lab_pin.sym} 1180 -120 0 0 {name=l66 lab=Q}
 C {lab_pin.sym} 1220 -90 0 0 {name=l67 lab=nb}
 C {lab_pin.sym} 1220 -120 0 0 {name=l68 lab=VSS}
 T {matches M13} 1140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 20 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 20 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -10 0 0 {name=l69 lab=nb}
 C {lab_pin.sym} 1180 20 0 0 {name=l70 lab=outp}
 C {lab_pin.sym} 1220 50 0 0 {name=l71 lab=VSS}
