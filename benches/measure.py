@@ -64,6 +64,23 @@ def frequency(time, voltage, threshold, start, stop):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def ring_frequency(time, taps, threshold, start, stop):
+    """Mean frequency of a ring from the rising edges of each of its taps within [start, stop].
+
+    Each tap with two or more rising edges gives whole periods of its own, so a ring that shows
+    little more than one period in the window is still measured.
+    """
+    estimates = []
+    for voltage in taps:
+        edges = crossings(time, voltage, threshold, rising=True)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size >= 2:
+            estimates.append((edges.size - 1) / (edges[-1] - edges[0]))
+    if not estimates:
+        raise MeasureError(f"no tap shows a whole period between {start} and {stop}")
+    return float(np.mean(estimates))
+
+
 def settle_time(time, voltage, until, tolerance=0.01, final_window=2e-9, average=0.0):
     """Time from which the voltage stays within a fraction of its value at `until` (mean of the window before it).
 

@@ -15,10 +15,11 @@ def main(folder, vdd):
     freq = {}
     for case, run in enumerate(runs):
         time = measure.column(run, "time")
-        for ring, node in (("cp", "v(xqc.p1)"), ("cn", "v(xqc.n1)"), ("fp", "v(xqf.p1)"), ("fn", "v(xqf.n1)")):
+        for ring, prefix in (("cp", "v(xqc.p"), ("cn", "v(xqc.n"), ("fp", "v(xqf.p"), ("fn", "v(xqf.n")):
             if case == 2 and ring == "cn":
                 continue
-            freq[case, ring] = measure.frequency(time, measure.column(run, node), vdd / 2, START, STOP) / 1e6
+            taps = [measure.column(run, f"{prefix}{tap})") for tap in range(1, 8)]
+            freq[case, ring] = measure.ring_frequency(time, taps, vdd / 2, START, STOP) / 1e6
 
     def window_mean(run, name):
         time = measure.column(run, "time")

@@ -1,7 +1,8 @@
 * VCO-gain trim code of each corner, read by corner_index (0 tt, 1 slow, 2 fast)
 * The slope of every VCO is (24 + code)/40 of its untrimmed value, so code 16 is unity.
-* Only the tt code has been chosen from a run so far. The slow and fast entries hold the
-* untrimmed code until their own search, and stand in the pending list.
+* tt: path2 gave 0.955, 0.983 and 0.999 at codes 22, 23 and 24. Code 24 centres path-2 gain, but the
+* staircase then misses by the overshoot noted in the design failures, so 23 is used until that is mended.
+* The slow and fast entries hold the untrimmed code until their own search, and stand in the pending list.
 .param trim_tt = 23
 .param trim_slow = 16
 .param trim_fast = 16

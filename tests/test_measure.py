@@ -48,6 +48,23 @@ def test_crossings_reject_unequal_arrays():
         measure.crossings([0, 1, 2], [0, 1], 0.5)
 
 
+def test_ring_frequency_from_taps_with_one_period_each():
+    # 50 MHz seen for 26 ns: some taps show two rising edges, none shows three
+    time = np.arange(0, 34e-9, 1e-12)
+    taps = []
+    for tap in range(7):
+        phase = (time * 50e6 + tap / 7) % 1.0
+        taps.append(np.where(phase < 0.5, 1.2, 0.0))
+    assert measure.ring_frequency(time, taps, 0.6, 8e-9, 34e-9) == pytest.approx(50e6, rel=1e-3)
+
+
+def test_ring_frequency_needs_a_whole_period():
+    time = np.arange(0, 34e-9, 1e-12)
+    taps = [np.where((time * 20e6 + tap / 7) % 1.0 < 0.5, 1.2, 0.0) for tap in range(7)]
+    with pytest.raises(measure.MeasureError):
+        measure.ring_frequency(time, taps, 0.6, 8e-9, 34e-9)
+
+
 # staircase
 
 def test_staircase_of_a_straight_line_is_zero():
