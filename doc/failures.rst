@@ -89,3 +89,13 @@ delay, while the encoder pairs the coarse word with the fine word of exactly two
 overshoot grows with the coarse step, and so with the trim code. A faster ring bias was tried
 (starving devices at L = 0.25 um), but their mirror accuracy dropped and the ring ran 30% slower,
 so it was reverted. The fix is still open and stands in the pending list.
+
+Late SAFF decisions at slow (open)
+----------------------------------
+
+A chain of SAFF, TSPC, XOR and TSPC driven by a tap with 80 to 200 ps edges (240 clocks, a
+hand-run deck outside the project) gave 3 wrong toggle bits at slow and none at tt and fast. Each
+came from a tap edge within a few ps of the sampling instant. The SAFF then settled about 580 ps
+after the clock, the XOR 15 ps before the next edge, and the second TSPC took the toggle one clock
+late. The count over two clocks stays right, so the error is a first-order shaped count of one. A
+SAFF that resolves faster at slow, or outputs that switch together, would remove it.

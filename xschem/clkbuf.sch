@@ -10,7 +10,7 @@ C {lab_pin.sym} 20 -150 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -120 0 0 {name=l2 lab=CKIN}
 C {lab_pin.sym} 20 -90 0 0 {name=l3 lab=c1}
 C {lab_pin.sym} 20 -120 0 0 {name=l4 lab=VDD}
-T {12u: fan-out of about 6 into M3 and M4, about 40 fF on CKIN} -200 -70 0 0 0.2 0.2 {}
+T {12u: fan-out of about 5 into M3 and M4, about 40 fF on CKIN} -200 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -10 0 0 {name=l5 lab=c1}
 C {lab_pin.sym} -20 20 0 0 {name=l6 lab=CKIN}

@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 130 0 0 {name=l9 lab=xd}
 C {lab_pin.sym} -20 160 0 0 {name=l10 lab=CK}
 C {lab_pin.sym} 20 190 0 0 {name=l11 lab=yd}
 C {lab_pin.sym} 20 160 0 0 {name=l12 lab=VSS}
-T {clock switch, 1.5u: smaller loses 10 mV decisions on slow, larger loads the clock} -200 210 0 0 0.2 0.2 {}
+T {clock switch, 1.5u: narrower widens the dead band on slow, wider loads the clock} -200 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l13 lab=xr}
 C {lab_pin.sym} 380 160 0 0 {name=l14 lab=CK}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 -10 0 0 {name=l17 lab=outm}
 C {lab_pin.sym} -20 20 0 0 {name=l18 lab=outp}
 C {lab_pin.sym} 20 50 0 0 {name=l19 lab=xd}
 C {lab_pin.sym} 20 20 0 0 {name=l20 lab=VSS}
-T {regeneration pair, 1u against about 8 fF per output} -200 70 0 0 0.2 0.2 {}
+T {regeneration pair, 1u against about 10 fF per output} -200 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 20 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -10 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 380 20 0 0 {name=l22 lab=outm}

@@ -28,12 +28,29 @@ at 320 MHz.
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) from the schematic (xschem leaf cells with estimated
-wire loads, SPICE levels above them). None comes from an extracted layout or the model yet.
+Figures from the schematic (xschem leaf cells with estimated wire loads, SPICE levels above them),
+from the `signoff run signoff/adc.toml` of this revision (its spec/values.csv) and, for the
+converter's other prints, from `signoff sim` runs of the same benches. None comes from an
+extracted layout or from the model yet. The tt trim code is 23, and the slow and fast corners still
+run the untrimmed code 16.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| staircase_tt | at most 0.5 LSB | pending | `signoff sim signoff/adc.toml converter --corner tt` |
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| staircase_tt, staircase | at most 0.5 LSB | 0.43 | 1.53 (open) | 0.46 | converter |
+| vco_range | 50 to 640 MHz | 82.5 to 618.3 | 108.3 to 342.9 | 114.2 to 649.4 (open) | vco |
+| path2_gain | 0.97 to 1.03 | 0.983 | 0.688 (open) | 0.844 (open) | path2 |
+| dac_noise (85 C) | at most 80 uV | 50.9 | 55.0 | 46.8 | dac_noise |
+| dac_mismatch | sigma/mean at most 3% | 0.72% (30 samples) | | | dac_mismatch |
+| dac_headroom | at least 0 mV at slow | -2.5 | -50 (open) | 19.8 | converter |
+| power | at most 12 mW at tt | 11.87 | 7.67 | 14.26 | converter |
+
+The converter run also prints the bias settling time (11.7 ns at tt, within 1% before the
+staircase starts at 14.1 ns) and the residue range (0.380 to 0.752 V at tt). The vco run prints the
+V-to-I saturation margin at 1.05 V (263 mV at tt, 178 mV at slow), the coarse ring at 20% overload
+(642 MHz at tt and 697 MHz at fast, both above the 640 MHz that the design review asks for, and
+open) and the coarse and fine ring gains (1339 and 1358 MHz/V at tt). The tt converter
+run took 12.6 minutes on one thread while the sign-off run kept all eight cores busy, which is over
+the 8-minute budget. The whole sign-off run took 17 minutes on eight cores. Rows marked open stand in `signoff/pending` with their reasons.
 
 ## Use
 
