@@ -75,14 +75,15 @@ configuration (signoff/pending).
      - With a PMOS diode load the coarse V-to-I's drain falls below its source at 1.05 V input at slow.
      - high
      - The V-to-I drain is held at VDD - 0.2 V by a flipped-voltage-follower current sensor.
-     - ``vco`` prints ``vtoi_margin_mv`` at 1.05 V. The slow corner waits for the corner work.
+     - ``vco`` prints ``vtoi_margin_mv`` at 1.05 V: 263 mV at tt and 178 mV at slow in the sign-off
+       run.
    * - R11
      - A threshold shift of the V-to-I moves every frequency, so the coarse ring stalls at slow and
        wraps at fast.
      - high
      - Replica subtraction, centre from IREF, ring current capped below the fs/2 value.
-     - ``vco`` prints every ring at both ends and ``overload_mhz`` at 20% overload, at tt. Slow and
-       fast wait for the corner work.
+     - ``vco`` prints every ring at both ends and ``overload_mhz`` at 20% overload. The sign-off run
+       gave 642 MHz at tt and 697 MHz at fast, above 640 MHz, so the cap is still open (pending).
    * - R12
      - Bias start-up with a 1:1 master reaches only 75 to 87% of the DAC current by the first level.
      - medium

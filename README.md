@@ -50,7 +50,8 @@ V-to-I saturation margin at 1.05 V (263 mV at tt, 178 mV at slow), the coarse ri
 (642 MHz at tt and 697 MHz at fast, both above the 640 MHz that the design review asks for, and
 open) and the coarse and fine ring gains (1339 and 1358 MHz/V at tt). The tt converter
 run took 12.6 minutes on one thread while the sign-off run kept all eight cores busy, which is over
-the 8-minute budget. The whole sign-off run took 17 minutes on eight cores. Rows marked open stand in `signoff/pending` with their reasons.
+the 8-minute budget. The whole sign-off run took 17 minutes on eight cores. Rows marked open stand
+in `signoff/pending` with their reasons.
 
 ## Use
 
@@ -70,7 +71,7 @@ The trim code of each corner is listed in `spice/trim_codes.spice`.
 The project needs the sign-off command `signoff`, which is installed on the build machine. Only a
 run whose last line reads SIGNOFF PASS is signed off. It also needs xschem, ngspice (with XSPICE and
 the Icarus shim for d_cosim), Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3
-with numpy, scipy, matplotlib and pytest.
+with numpy and pytest.
 
     make staircase    # converter at the typical corner, prints its staircase
     make check        # the tests (make test), then signoff run on signoff/adc.toml
