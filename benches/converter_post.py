@@ -1,7 +1,6 @@
 """Staircase, bias settling, headroom, power and residue range of the converter run."""
 
 import os
-import sys
 
 import numpy as np
 
@@ -68,9 +67,4 @@ def main(folder, vdd):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
-    except (KeyError, ValueError) as error:
-        sys.exit(f"converter_post: missing or bad environment: {error}")
-    except measure.MeasureError as error:
-        sys.exit(f"converter_post: {error}")
+    measure.run_post(main, "converter_post")

@@ -1,6 +1,8 @@
 """Figures computed from the converter's transistor runs."""
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -186,3 +188,13 @@ def power_mw(vdd, supply_current, inp_current, inn_current, iref_current):
     if not math.isfinite(total):
         raise MeasureError("a current is not finite")
     return vdd * total * 1e3
+
+
+def run_post(main, name):
+    """Runs a bench's post script on the run folder and supply that signoff sets, exiting non-zero on any miss."""
+    try:
+        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        sys.exit(f"{name}: missing or bad environment: {error}")
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")

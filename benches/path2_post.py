@@ -1,7 +1,6 @@
 """Path-2 gain from the mean counts of the rings at two coarse settings."""
 
 import os
-import sys
 
 import measure
 
@@ -39,9 +38,4 @@ def main(folder, vdd):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
-    except (KeyError, ValueError) as error:
-        sys.exit(f"path2_post: missing or bad environment: {error}")
-    except measure.MeasureError as error:
-        sys.exit(f"path2_post: {error}")
+    measure.run_post(main, "path2_post")

@@ -1,7 +1,6 @@
 """Ring frequencies at the ends of full scale, V-to-I margin, overload frequency and ring gains."""
 
 import os
-import sys
 
 import numpy as np
 
@@ -50,9 +49,4 @@ def main(folder, vdd):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
-    except (KeyError, ValueError) as error:
-        sys.exit(f"vco_post: missing or bad environment: {error}")
-    except measure.MeasureError as error:
-        sys.exit(f"vco_post: {error}")
+    measure.run_post(main, "vco_post")

@@ -26,3 +26,18 @@ def test_path2_gain_sign():
 def test_path2_gain_needs_a_coarse_step():
     with pytest.raises(measure.MeasureError):
         path2_post.path2_gain((1.0, 0.0), (1.2, -0.2))
+
+
+def test_post_fails_without_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        measure.run_post(path2_post.main, "path2_post")
+    assert "missing or bad environment" in str(stop.value)
+
+
+def test_post_fails_on_missing_run_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(SystemExit) as stop:
+        measure.run_post(path2_post.main, "path2_post")
+    assert "cannot read" in str(stop.value)
