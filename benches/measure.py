@@ -200,33 +200,43 @@ def supply_up_time(time, supply, vdd, tolerance=1e-3):
     return float(time[up[0]])
 
 
-def ring_settle_time(time, taps, threshold, until, tolerance=0.01, final_window=30e-9):
+def ring_settle_time(time, taps, threshold, until, tolerance=0.01, final_window=30e-9, final_periods=3):
     """Time from which every period of every tap stays within a fraction of the ring's final frequency.
 
     Each period is judged at its end, against the mean frequency of the periods that end within the
-    final window before `until`. A ring must show two or more periods of each tap in that window and
-    an edge of each tap within two final periods of `until`, so a ring that stops fails.
+    final window before `until`. The window is `final_window` long or `final_periods` of the slowest
+    tap's last period, whichever is longer, so a slow ring is judged over whole periods too. A ring
+    must show two or more periods of each tap in that window and an edge of each tap within two final
+    periods of `until`, so a ring that stops fails.
     """
     time = np.asarray(time, dtype=float)
     if time.size < 2 or until > time[-1] or until - time[0] <= final_window:
         raise MeasureError("record too short for the ring's final window")
-    ends, periods, last_edges = [], [], []
+    tap_edges_up = []
     for voltage in taps:
         voltage = np.asarray(voltage, dtype=float)
         if voltage.shape != time.shape or not np.all(np.isfinite(voltage)):
             raise MeasureError("each tap needs one finite value per time point")
         edges = crossings(time, voltage, threshold, rising=True)
-        edges = edges[edges <= until]
-        if np.count_nonzero(edges >= until - final_window) < 3:
+        tap_edges_up.append(edges[edges <= until])
+    if not tap_edges_up:
+        raise MeasureError("no taps")
+    if any(edges.size < 3 for edges in tap_edges_up):
+        raise MeasureError("a tap shows fewer than two periods; the ring does not run")
+    longest = max(float(edges[-1] - edges[-2]) for edges in tap_edges_up)
+    window = max(final_window, final_periods * longest)
+    if until - time[0] <= window:
+        raise MeasureError("record too short for the ring's final window")
+    ends, periods, last_edges = [], [], []
+    for edges in tap_edges_up:
+        if np.count_nonzero(edges >= until - window) < 3:
             raise MeasureError("a tap shows fewer than two periods in the final window; the ring does not run")
         ends.append(edges[1:])
         periods.append(np.diff(edges))
         last_edges.append(edges[-1])
-    if not ends:
-        raise MeasureError("no taps")
     ends = np.concatenate(ends)
     frequencies = 1 / np.concatenate(periods)
-    final = frequencies[ends >= until - final_window].mean()
+    final = frequencies[ends >= until - window].mean()
     if until - min(last_edges) > 2 / final:
         raise MeasureError("a tap stops before the end of the record")
     outside = np.abs(frequencies / final - 1) > tolerance

@@ -10,6 +10,9 @@ Path-2 step: one DAC unit moves to RESP at a known clock, the fine rings answer
 * the same point of the clock as in the converter; unit 3 changes between edges 23 and 24
 .param step_edge = 24
 .param d_step_at = {(step_edge - 0.5)*tclk}
+* the deck runs twice, with the step and without it; the post subtracts the two records clock by clock,
+* so the rings' clock-rate ripple and the bias lines' last drift cancel and only path 2's answer is left
+.param step_on = 1
 
 * supply and reference current
 vdd VDD 0 {vdd}
@@ -27,7 +30,7 @@ vhi dhi_source 0 {vdd}
 rhi dhi_source DHI 1k
 vlo dlo_source 0 0
 rlo dlo_source DLO 1k
-vst dst_source 0 pwl(0 0 {d_step_at} 0 {d_step_at + 50p} {vdd})
+vst dst_source 0 pwl(0 0 {d_step_at} 0 {d_step_at + 50p} {step_on*vdd})
 rst dst_source DST 1k
 xw0 VDD 0 ck DHI C0 CB0 dac_flop
 xw1 VDD 0 ck DHI C1 CB1 dac_flop
@@ -99,6 +102,10 @@ option numdgt=7
 save v(ck) v(C3) v(RESP) v(RESN) v(xqf.xvp.r1) v(xqf.xvp.r2) v(xqf.xvp.r3) v(xqf.xvp.r4) v(xqf.xvp.r5) v(xqf.xvp.r6) v(xqf.xvp.r7) v(xqf.xvn.r1) v(xqf.xvn.r2) v(xqf.xvn.r3) v(xqf.xvn.r4) v(xqf.xvn.r5) v(xqf.xvn.r6) v(xqf.xvn.r7)
 tran 10p 34n
 wrdata path2_step.txt v(ck) v(C3) v(RESP) v(RESN) v(xqf.xvp.r1) v(xqf.xvp.r2) v(xqf.xvp.r3) v(xqf.xvp.r4) v(xqf.xvp.r5) v(xqf.xvp.r6) v(xqf.xvp.r7) v(xqf.xvn.r1) v(xqf.xvn.r2) v(xqf.xvn.r3) v(xqf.xvn.r4) v(xqf.xvn.r5) v(xqf.xvn.r6) v(xqf.xvn.r7)
+alterparam step_on = 0
+reset
+tran 10p 34n
+wrdata path2_step_ref.txt v(ck) v(C3) v(RESP) v(RESN) v(xqf.xvp.r1) v(xqf.xvp.r2) v(xqf.xvp.r3) v(xqf.xvp.r4) v(xqf.xvp.r5) v(xqf.xvp.r6) v(xqf.xvp.r7) v(xqf.xvn.r1) v(xqf.xvn.r2) v(xqf.xvn.r3) v(xqf.xvn.r4) v(xqf.xvn.r5) v(xqf.xvn.r6) v(xqf.xvn.r7)
 quit
 .endc
 .end

@@ -13,7 +13,7 @@ BIAS_LINES = ["v(iref)", "v(ibc)", "v(ibf)", "v(xdac.vbn)", "v(xdac.vcas)", "v(x
     f"v({ring}.{node})" for ring in RINGS for node in ("xa", "ya", "xb", "yb")
 ]
 
-# two periods of a 50 MHz ring
+# the shortest final window; a ring's window grows to three of its last periods (measure.ring_settle_time)
 FINAL_WINDOW = 40e-9
 
 

@@ -554,6 +554,22 @@ def test_ring_settle_time_sees_a_falling_frequency():
     assert settled == pytest.approx(10e-9 * np.log(300), abs=8e-9)
 
 
+def test_ring_settle_time_judges_a_slow_ring_over_whole_periods():
+    # a 40 MHz ring shows under two periods in a 40 ns window; the window grows to three of its periods
+    time = np.arange(0, 300e-9, 5e-12)
+    frequency = 40e6 * (1 + np.exp(-time / 10e-9))
+    settled = measure.ring_settle_time(time, running_ring(time, frequency), 0.6, time[-1], final_window=40e-9)
+    # within 1% from 10 ns ln(100) = 46 ns on, judged at the end of a 25 ns period
+    assert 10e-9 * np.log(100) < settled < 10e-9 * np.log(100) + 25e-9
+
+
+def test_ring_settle_time_fails_when_the_grown_window_outruns_the_record():
+    time = np.arange(0, 60e-9, 5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_settle_time(time, running_ring(time, np.full(time.size, 40e6)), 0.6, time[-1],
+                                 final_window=40e-9)
+
+
 def test_ring_that_stops_fails():
     time = np.arange(0, 200e-9, 2e-12)
     frequency = np.where(time < 150e-9, 345e6, 0.0)

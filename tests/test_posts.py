@@ -66,6 +66,15 @@ def test_step_response_needs_the_clocks_around_the_step():
         path2_step_post.step_response(np.zeros(18), 8)
 
 
+def test_step_post_fails_without_the_run_without_the_step(monkeypatch, tmp_path):
+    (tmp_path / "path2_step.txt").write_text("time v(ck)\n0 0\n1e-9 1.2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(SystemExit) as stop:
+        measure.run_post(path2_step_post.main, "path2_step_post")
+    assert "path2_step_ref.txt" in str(stop.value)
+
+
 import converter_post  # noqa: E402
 
 
