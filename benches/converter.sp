@@ -81,7 +81,7 @@ set num_threads=1
 save v(CKIN) v(FRAME) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5)
 save v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 save v(Q14) v(Q15) v(Q16) v(Q17) v(Q18) v(Q19) v(IREF) v(xadc.xdac.vbn)
-save v(xadc.xqc.cm) v(xadc.xqf.cm) v(xadc.ibc) v(xadc.ibf) v(xadc.resp) v(xadc.resn) i(vdd) i(vinp) i(vinn) i(viref)
+save v(xadc.xqc.cm) v(xadc.xqf.cm) v(xadc.xqc.ref) v(xadc.xqf.ref) v(xadc.ibc) v(xadc.ibf) v(xadc.resp) v(xadc.resn) i(vdd) i(vinp) i(vinn) i(viref)
 save v(xadc.xdac.ns0) @n.xsp0.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc0) @n.xsp0.xcasc.nsg13_lv_nmos[vdss] @n.xsp0.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb0) @n.xsp0.xcasb.nsg13_lv_nmos[vdss] @n.xsp0.xcasb.nsg13_lv_nmos[ids]
 save v(xadc.xdac.ns1) @n.xsp1.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc1) @n.xsp1.xcasc.nsg13_lv_nmos[vdss] @n.xsp1.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb1) @n.xsp1.xcasb.nsg13_lv_nmos[vdss] @n.xsp1.xcasb.nsg13_lv_nmos[ids]
 save v(xadc.xdac.ns2) @n.xsp2.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc2) @n.xsp2.xcasc.nsg13_lv_nmos[vdss] @n.xsp2.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb2) @n.xsp2.xcasb.nsg13_lv_nmos[vdss] @n.xsp2.xcasb.nsg13_lv_nmos[ids]
@@ -103,7 +103,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata converter_digital.txt v(CKIN) v(FRAME) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(Q16) v(Q17) v(Q18) v(Q19)
-wrdata converter_bias.txt v(IREF) v(xadc.xdac.vbn) v(xadc.ibc) v(xadc.ibf) v(xadc.xqc.cm) v(xadc.xqf.cm) v(xadc.resp) v(xadc.resn) i(vdd) i(vinp) i(vinn) i(viref)
+wrdata converter_bias.txt v(IREF) v(xadc.xdac.vbn) v(xadc.ibc) v(xadc.ibf) v(xadc.xqc.cm) v(xadc.xqf.cm) v(xadc.xqc.ref) v(xadc.xqf.ref) v(xadc.resp) v(xadc.resn) i(vdd) i(vinp) i(vinn) i(viref)
 wrdata converter_margin.txt v(xadc.xdac.ns0) @n.xsp0.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc0) @n.xsp0.xcasc.nsg13_lv_nmos[vdss] @n.xsp0.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb0) @n.xsp0.xcasb.nsg13_lv_nmos[vdss] @n.xsp0.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns1) @n.xsp1.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc1) @n.xsp1.xcasc.nsg13_lv_nmos[vdss] @n.xsp1.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb1) @n.xsp1.xcasb.nsg13_lv_nmos[vdss] @n.xsp1.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns2) @n.xsp2.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc2) @n.xsp2.xcasc.nsg13_lv_nmos[vdss] @n.xsp2.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb2) @n.xsp2.xcasb.nsg13_lv_nmos[vdss] @n.xsp2.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns3) @n.xsp3.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc3) @n.xsp3.xcasc.nsg13_lv_nmos[vdss] @n.xsp3.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb3) @n.xsp3.xcasb.nsg13_lv_nmos[vdss] @n.xsp3.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns4) @n.xsp4.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc4) @n.xsp4.xcasc.nsg13_lv_nmos[vdss] @n.xsp4.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb4) @n.xsp4.xcasb.nsg13_lv_nmos[vdss] @n.xsp4.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns5) @n.xsp5.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc5) @n.xsp5.xcasc.nsg13_lv_nmos[vdss] @n.xsp5.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb5) @n.xsp5.xcasb.nsg13_lv_nmos[vdss] @n.xsp5.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns6) @n.xsp6.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc6) @n.xsp6.xcasc.nsg13_lv_nmos[vdss] @n.xsp6.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb6) @n.xsp6.xcasb.nsg13_lv_nmos[vdss] @n.xsp6.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns7) @n.xsp7.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc7) @n.xsp7.xcasc.nsg13_lv_nmos[vdss] @n.xsp7.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb7) @n.xsp7.xcasb.nsg13_lv_nmos[vdss] @n.xsp7.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns8) @n.xsp8.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc8) @n.xsp8.xcasc.nsg13_lv_nmos[vdss] @n.xsp8.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb8) @n.xsp8.xcasb.nsg13_lv_nmos[vdss] @n.xsp8.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns9) @n.xsp9.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc9) @n.xsp9.xcasc.nsg13_lv_nmos[vdss] @n.xsp9.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb9) @n.xsp9.xcasb.nsg13_lv_nmos[vdss] @n.xsp9.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns10) @n.xsp10.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc10) @n.xsp10.xcasc.nsg13_lv_nmos[vdss] @n.xsp10.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb10) @n.xsp10.xcasb.nsg13_lv_nmos[vdss] @n.xsp10.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns11) @n.xsp11.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc11) @n.xsp11.xcasc.nsg13_lv_nmos[vdss] @n.xsp11.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb11) @n.xsp11.xcasb.nsg13_lv_nmos[vdss] @n.xsp11.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns12) @n.xsp12.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc12) @n.xsp12.xcasc.nsg13_lv_nmos[vdss] @n.xsp12.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb12) @n.xsp12.xcasb.nsg13_lv_nmos[vdss] @n.xsp12.xcasb.nsg13_lv_nmos[ids] v(xadc.xdac.ns13) @n.xsp13.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc13) @n.xsp13.xcasc.nsg13_lv_nmos[vdss] @n.xsp13.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb13) @n.xsp13.xcasb.nsg13_lv_nmos[vdss] @n.xsp13.xcasb.nsg13_lv_nmos[ids]
 quit
 .endc

@@ -12,6 +12,10 @@ LEVELS = [-0.9, -0.3, 0.3, 0.9]
 CLOCKS_PER_LEVEL = 12
 AVERAGED = 8
 
+# bias lines and the samplers' thresholds
+BIAS_LINES = ("v(iref)", "v(xadc.xdac.vbn)", "v(xadc.ibc)", "v(xadc.ibf)", "v(xadc.xqc.cm)", "v(xadc.xqf.cm)",
+              "v(xadc.xqc.ref)", "v(xadc.xqf.ref)")
+
 # The encoder's sample e carries the fine word captured at clock edge e, which the fine rings
 # counted in the period that starts at edge e - 3 (SAFF, TSPC, TSPC, encoder input register), and
 # the coarse word of the period that starts COARSE_DELAY clocks before that.
@@ -45,7 +49,7 @@ def main(folder, vdd):
     period = float(np.median(np.diff(clock_edges)))
     settle = max(
         measure.settle_time(bias_time, measure.column(bias, name), staircase_start, average=period)
-        for name in ("v(iref)", "v(xadc.xdac.vbn)", "v(xadc.ibc)", "v(xadc.ibf)", "v(xadc.xqc.cm)", "v(xadc.xqf.cm)")
+        for name in BIAS_LINES
     )
 
     window = bias_time >= staircase_start

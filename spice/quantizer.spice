@@ -24,10 +24,11 @@ xx VDD VSS sample sampleb last lastb E xor
 .subckt quantizer VDD VSS CK INP INN IBIAS T0 T1 T2 T3 T4 Y0 Y1 Y2 Y3 Y4 Y5 Y6 Y7 Y8 Y9 Y10 Y11 Y12 Y13 YB0 YB1 YB2 YB3 YB4 YB5 YB6 YB7 YB8 YB9 YB10 YB11 YB12 YB13
 
 * SAFF threshold, VDD/2
-* two 50k rhigh draw 12 uA, and 0.75 pF of MOS gate absorbs the SAFF kickback
-xrref1 VDD ref VSS rhigh w=0.5e-6 l=17e-6 m=1 b=0
-xrref2 ref VSS VSS rhigh w=0.5e-6 l=17e-6 m=1 b=0
-xcref VSS ref VSS VSS sg13_lv_nmos w=5u l=5u ng=2 m=1
+* two 10k rhigh draw 60 uA and 0.5 pF of MOS gate absorbs the SAFF kickback, a 2.5 ns time constant.
+* At slow a 50k divider left REF below the samplers' input threshold for 20 ns after the supply ramp.
+xrref1 VDD ref VSS rhigh w=0.5e-6 l=3.4e-6 m=1 b=0
+xrref2 ref VSS VSS rhigh w=0.5e-6 l=3.4e-6 m=1 b=0
+xcref VSS ref VSS VSS sg13_lv_nmos w=5u l=3.4u ng=2 m=1
 
 * input common mode for the replicas
 xcm VSS INP INN cm common_mode
@@ -75,10 +76,11 @@ cck CK VSS 60f
 .subckt quantizer_fine VDD VSS CK INP INN IBIAS T0 T1 T2 T3 T4 Y0 Y1 Y2 Y3 Y4 Y5 Y6 Y7 Y8 Y9 Y10 Y11 Y12 Y13 YB0 YB1 YB2 YB3 YB4 YB5 YB6 YB7 YB8 YB9 YB10 YB11 YB12 YB13
 
 * SAFF threshold, VDD/2
-* two 50k rhigh draw 12 uA, and 0.75 pF of MOS gate absorbs the SAFF kickback
-xrref1 VDD ref VSS rhigh w=0.5e-6 l=17e-6 m=1 b=0
-xrref2 ref VSS VSS rhigh w=0.5e-6 l=17e-6 m=1 b=0
-xcref VSS ref VSS VSS sg13_lv_nmos w=5u l=5u ng=2 m=1
+* two 10k rhigh draw 60 uA and 0.5 pF of MOS gate absorbs the SAFF kickback, a 2.5 ns time constant.
+* At slow a 50k divider left REF below the samplers' input threshold for 20 ns after the supply ramp.
+xrref1 VDD ref VSS rhigh w=0.5e-6 l=3.4e-6 m=1 b=0
+xrref2 ref VSS VSS rhigh w=0.5e-6 l=3.4e-6 m=1 b=0
+xcref VSS ref VSS VSS sg13_lv_nmos w=5u l=3.4u ng=2 m=1
 
 * input common mode for the replicas
 xcm VSS INP INN cm common_mode
