@@ -8,7 +8,7 @@ Converter at four DC levels, from a supply ramp, with the encoder co-simulated
 .param fs = 1.28e9
 .param tclk = {1/fs}
 .param full_scale = 0.4
-.param first_edge = 22
+.param first_edge = 21
 .param level0 = -0.9
 .param level1 = -0.3
 .param level2 = 0.3
@@ -96,7 +96,7 @@ save v(xadc.xdac.ns10) @n.xsp10.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc10) @n.
 save v(xadc.xdac.ns11) @n.xsp11.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc11) @n.xsp11.xcasc.nsg13_lv_nmos[vdss] @n.xsp11.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb11) @n.xsp11.xcasb.nsg13_lv_nmos[vdss] @n.xsp11.xcasb.nsg13_lv_nmos[ids]
 save v(xadc.xdac.ns12) @n.xsp12.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc12) @n.xsp12.xcasc.nsg13_lv_nmos[vdss] @n.xsp12.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb12) @n.xsp12.xcasb.nsg13_lv_nmos[vdss] @n.xsp12.xcasb.nsg13_lv_nmos[ids]
 save v(xadc.xdac.ns13) @n.xsp13.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc13) @n.xsp13.xcasc.nsg13_lv_nmos[vdss] @n.xsp13.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb13) @n.xsp13.xcasb.nsg13_lv_nmos[vdss] @n.xsp13.xcasb.nsg13_lv_nmos[ids]
-* the staircase starts at edge 22, once the bias lines are up at slow, and the last frame that
+* the staircase starts at edge 21, once the bias lines and REF are up at slow, and the last frame that
 * holds its last averaged sample falls at about 66.1 ns (a test reads this line)
 tran 20p 66.5n
 set wr_singlescale

@@ -7,7 +7,7 @@ import numpy as np
 import measure
 
 # bench timing, as in converter.sp
-FIRST_EDGE = 22
+FIRST_EDGE = 21
 LEVELS = [-0.9, -0.3, 0.3, 0.9]
 CLOCKS_PER_LEVEL = 12
 AVERAGED = 8
@@ -17,14 +17,18 @@ BIAS_LINES = ("v(iref)", "v(xadc.xdac.vbn)", "v(xadc.ibc)", "v(xadc.ibf)", "v(xa
               "v(xadc.xqc.ref)", "v(xadc.xqf.ref)")
 
 # The encoder's sample e carries the fine word captured at clock edge e, which the fine rings
-# counted in the period that starts at edge e - 3 (SAFF, TSPC, TSPC, encoder input register), and
-# the coarse word of the period that starts COARSE_DELAY clocks before that.
+# counted in the period that starts at edge e - 3 (SAFF, TSPC, TSPC, encoder input register). With
+# the coarse word paired to path 2's delay, the sum follows the input through the fine path, and the
+# fine rings answer an input step about three clocks late (residue and fine V-to-I, as path2_step's
+# centroid less the DAC launch: 3.0 to 3.3 clocks). The window therefore does not move with the
+# encoder's coarse delay.
 FINE_PIPELINE = 3
+FINE_PATH = 3
 
 
 def latency():
-    """Clocks from the start of a coarse count period to the sample that carries it."""
-    return FINE_PIPELINE + measure.encoder_coarse_delay()
+    """Clocks from an input step to the first sample that carries it."""
+    return FINE_PIPELINE + FINE_PATH
 
 
 def level_means(codes):

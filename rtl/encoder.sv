@@ -1,12 +1,12 @@
 `timescale 1ps/1ps
 
-// This encoder pairs each coarse word with the fine word captured two clocks later and counts the ones of
+// This encoder pairs each coarse word with the fine word captured five clocks later and counts the ones of
 // {CP, ~CN, FP, ~FN}, giving D1 + D2 + 14 (0 to 28). Only registers run at 1.28 GHz. A divide-by-four clock on the
 // falling edge (frame, 320 MHz) takes the four newest pairs into four lanes that count in two register stages, and
 // code[4:0] holds the oldest sample of a frame.
 // Frame and code change at falling edges of clk. The sample whose fine word is captured at clk edge e appears in lane l
 // of the frame registered at the falling edge after clk edge e + 11 - l, and its coarse word is the one captured at
-// edge e - 2. Reset is asynchronous and active low, and must span a whole clk period. Frame first rises at the 10th
+// edge e - 5. Reset is asynchronous and active low, and must span a whole clk period. Frame first rises at the 10th
 // falling clk edge after release, and the fourth frame is the first that carries samples.
 module encoder (
     input  logic        clk,
@@ -48,8 +48,10 @@ module encoder (
     assign frame = divider[1];
 
     // input registers and coarse delay
-    // COARSE_DELAY matches path 2's delay, measured by the path-2 step bench, which reads it from here.
-    localparam int COARSE_DELAY = 2;
+    // COARSE_DELAY matches path 2's delay, measured by the path-2 step bench, which reads it from here. A coarse
+    // word reaches the DAC one clock after its capture, and the fine rings answer it about three clocks later
+    // (residue and fine V-to-I), in a period whose word is captured two clocks after that.
+    localparam int COARSE_DELAY = 5;
 
     logic [13:0] coarse_q, fine_q;
     logic [COARSE_DELAY-1:0][13:0] coarse_delay;

@@ -79,12 +79,12 @@ import converter_post  # noqa: E402
 
 
 def staircase_codes(shift=0):
-    """Codes of a converter whose sample e holds the coarse period starting at edge e - 3 - COARSE_DELAY.
+    """Codes of a converter whose sample e follows the input of the period that starts at edge e - 6.
 
     Each level's value holds from that latency on; the four clocks after each step carry overshoot,
     which the window must leave out. A fifth level follows the staircase, as the run's tail does.
     """
-    delay = 3 + measure.encoder_coarse_delay() + shift
+    delay = 6 + shift
     codes = {}
     for level, value in enumerate((4, 10, 18, 24, 2)):
         start = converter_post.FIRST_EDGE + 12 * level + delay
@@ -101,6 +101,12 @@ def test_staircase_window_follows_the_latency():
 def test_staircase_window_off_by_one_clock_is_caught(shift):
     means = converter_post.level_means(staircase_codes(shift))
     assert means != pytest.approx([4, 10, 18, 24])
+
+
+@pytest.mark.parametrize("coarse_delay", [2, 5, 8])
+def test_staircase_window_does_not_move_with_the_coarse_delay(monkeypatch, coarse_delay):
+    monkeypatch.setattr(measure, "encoder_coarse_delay", lambda *args: coarse_delay)
+    assert converter_post.level_means(staircase_codes()) == pytest.approx([4, 10, 18, 24])
 
 
 import sine_post  # noqa: E402
