@@ -474,5 +474,16 @@ Start-up bench stops at slow with the top code
 With the slow code raised to 31 after the tap chain was mended, the coarse ring at -FS runs near
 53 MHz at slow. The start-up post script reads each ring's final frequency over its last 40 ns,
 which then holds fewer than two periods, and it stops instead of printing a figure (sign-off run of
-7c022f5). The same bench gave 23.0 ns at tt and 19.6 ns at fast. The window must follow the slowest
-ring's period (open).
+7c022f5). The same bench gave 23.0 ns at tt and 19.6 ns at fast. The final window now grows to three
+of the slowest tap's last periods where 40 ns holds fewer.
+
+Samplers dead through the first level at slow
+---------------------------------------------
+
+At slow the converter read exactly code 14 for all of its first level, and RESP and RESN stood
+still from 10 to 26 ns (sign-off run of 592a99f). The rings were running, but no coarse word moved
+before 30 ns. The samplers' threshold REF came from two 50k rhigh with 0.75 pF of MOS gate, about a
+20 ns time constant. A hand-run copy of the converter deck at slow read REF at 0.38 V at 9 ns and
+0.42 V at 12 ns, and with REF that low every SAFF resolved high (ss, -20 C), so no tap toggled. With two 10k rhigh and 0.5 pF (2.5 ns) REF reached 0.50 V at
+6 ns and the words toggled from 6.3 ns on. The converter's bias settling now includes both REF
+nodes, which the bias lines alone had not shown.
