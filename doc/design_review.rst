@@ -29,7 +29,7 @@ configuration (signoff/pending).
        reads zero for that share and path-2 gain drops while a static DAC bench reads one.
      - high
      - SAFF, then TSPC, then the XOR of the SAFF output and that TSPC's output, registered by a second
-       TSPC (see S1). The coarse word is delayed two clocks in the encoder.
+       TSPC (see S1). The coarse word is delayed five clocks in the encoder (two until the pairing case A2).
      - ``path2`` drives the DAC from the coarse quantizer's real toggling word. ``converter``
        staircase at tt.
    * - R3

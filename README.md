@@ -9,7 +9,7 @@ when the two words are added. The architecture follows the conference paper on a
 VCO-based ADC in 40 nm CMOS (sections II and III).
 
 ```
- INP,INN ──┬──────────────► coarse quantizer ──── C[13:0] ──┬──► z^-2 ──┐
+ INP,INN ──┬──────────────► coarse quantizer ──── C[13:0] ──┬──► z^-5 ──┐
   (25 Ω)   │                 (2 vco, 14 saff,               │           │
            │                  28 tspc, 14 xor)              │           ▼
            │  R (rppd)                                      ▼        encoder ──► 4 × CODE[4:0]
@@ -26,8 +26,10 @@ switch pair and cross high (make-before-break). In the fine quantizer it is a TS
 the encoder's input. The count of marks in a ring's seven taps is the number of its edges in one
 clock. Each coarse mark steers one
 DAC unit of 41.5 uA, so unit mismatch is rotated by the ring and first-order shaped. The encoder adds
-the coarse word of two clocks earlier to the fine word and gives four 5-bit codes (0 to 28) a frame
-at 320 MHz.
+the coarse word of five clocks earlier to the fine word and gives four 5-bit codes (0 to 28) a frame
+at 320 MHz. Five clocks is path 2's delay: the coarse word reaches the DAC one clock after its
+capture, the fine rings answer about three clocks later (the residue settles in about two clocks and
+the fine V-to-I follows), and their count is captured two clocks after that (path2_step bench).
 
 ## Results
 
