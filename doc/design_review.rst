@@ -153,8 +153,9 @@ with no part in the design tried to break the proposal. The encoder testbench wa
 delays of 2 to 14, the converter bench's timeline was rebuilt from the RTL and decoded with the
 project's own post script, and the rejection and staircase were computed from a behavioural model
 with assumed response shapes. Timing, the residue range and the documents were read only.
-The proposal was not built. The pairing stays at two clocks until the V-to-I is faster and path 2's
-step gain agrees with its gain under a toggling word, and the row stands in the pending list.
+The pairing was then built at three clocks (coarse delay 5), the integer that gives the best worst
+corner with the measured responses, together with P1, P2, P9 and P10. The step gain still differs
+from path 2's gain under a toggling word (P3), and the row stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +172,8 @@ step gain agrees with its gain under a toggling word, and the row stands in the 
      - high
      - The deck runs to 66.5 ns or more with the longer delay, with a test that compares the last read
        time with the deck's tran line.
-     - Open, applied with the pairing change.
+     - The staircase now starts at edge 21, which puts the last read at 66.06 ns with the
+       latency of six clocks. ``tests/test_posts.py`` compares it with the deck's tran line.
    * - P2
      - Once the pairing is right the coarse word cancels and the code follows the input through the
        fine path, which does not move with the coarse delay. A window moved three clocks later takes
@@ -180,7 +182,10 @@ step gain agrees with its gain under a toggling word, and the row stands in the 
      - The staircase window follows the fine path's delay (three pipeline clocks and path 2's
        centroid less the launch), not the coarse delay, and the staircase test gets a case in which
        the window must not move.
-     - Open, applied with the pairing change. Today both give five clocks.
+     - ``converter_post.py`` takes three pipeline clocks and three clocks of fine path (path2_step's
+       centroid less the launch, 3.0 to 3.3 clocks). ``tests/test_posts.py`` moves the coarse delay
+       to 2, 5 and 8 and the window must stay. ``converter`` at tt, slow and fast with the pairing
+       (0.30, 0.31 and 0.16 LSB, sim).
    * - P3
      - No integer pairing reaches 30 dB with today's numbers (26.6 and 25.9 dB at slow and fast with
        p = 3), and the step gain (1.12 to 1.18) differs from path 2's gain under a toggling word
@@ -223,7 +228,8 @@ step gain agrees with its gain under a toggling word, and the row stands in the 
      - The README, the architecture notes and the RTL header say "two clocks" in several places.
      - low
      - They change with the pairing.
-     - Open, applied with the pairing change.
+     - README and RTL header say five clocks. The architecture notes are not the project's to
+       change and still say two.
    * - P10
      - "Pairing" means the coarse delay in the sine post script and the coarse delay less two in
        the path-2 step post script.
@@ -261,28 +267,32 @@ the project. Each case below names the run that now covers it. Figures are from 
      - Path 2 answers about three clocks after the encoder's pairing, so the coarse error leaks
        through z^-p - H2 at about -10 dB at 16 MHz.
      - high
-     - ``path2_step`` steps one unit through its own flip-flop and prints the fine count's response
-       over 14 clocks, its centroid and the leakage. The pairing change was reviewed (P1 to P10) and
-       not built, because the V-to-I and the step gain must be mended first.
-     - ``path2_step`` in CI, 10.3 dB at tt with the present VCO (centroid 3.2 clocks, step gain
-       1.15). Open (pending ``path2_rejection``, ``vco_step_speed``).
+     - ``path2_step`` steps one unit through its own flip-flop, runs once more without the step and
+       prints the difference of the fine counts over 14 clocks, its centroid and the leakage. The
+       encoder pairs the coarse word with the fine word five clocks later (three clocks after the
+       launch), reviewed as P1 to P10.
+     - ``path2_step`` at tt, slow and fast (sim): centroid 3.22, 3.51 and 3.50 clocks, step gain
+       1.083, 1.014 and 1.122, so 22.6, 28.0 and 18.8 dB with the pairing. Open (pending
+       ``path2_rejection``): the fine ring pair is compressive over the residue range and slow.
    * - A3
      - The staircase window assumed a latency of 3.5 clocks where the step arrives 6.5 clocks after
        the input moves.
      - high
-     - The window starts at the edge that carries the level's coarse period through the pipeline
-       and the encoder's coarse delay, read from the RTL. A test shifts a synthetic staircase by one
-       clock and must fail.
+     - The window starts six clocks after the level's first clock: three pipeline clocks and three
+       clocks of fine path (P2). A test shifts a synthetic staircase by one clock and must fail, and
+       one moves the coarse delay and must not.
      - ``tests/test_posts.py``; ``converter`` in CI.
    * - A4
      - At slow the converter held one code through its first level, and the coarse replica's
        common-mode node reached 1.39 V, above the supply.
      - high
      - Start-up devices in each VCO: MUC holds CM low until the replica's sensor runs, MUI and MUR
-       pull IBIAS and the ring's PMOS bias down while the sensor is off. The converter's staircase
-       starts at edge 22, after the bias lines are up at slow.
-     - ``startup`` in CI (32.2 ns at tt, four cases side by side). ``make crossed`` runs it at the
-       crossed corners.
+       pull IBIAS and the ring's PMOS bias down while the sensor is off. With those the first level
+       still read one code at slow, because the samplers' threshold REF (two 50k rhigh with
+       0.75 pF) stayed below the SAFF's threshold for 20 ns. REF now comes from two 10k rhigh with
+       0.5 pF, and the converter's bias settling watches both REF nodes.
+     - ``startup`` (38.3 ns at slow, sim; 23.0 and 19.6 ns at tt and fast in CI). ``converter`` at
+       slow: the first level reads 10.25 against 13.25 for the second (sim).
    * - A5
      - The coarse ring stopped near 345 MHz at slow, so no trim code could bring path-2 gain to one.
      - high
