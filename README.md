@@ -266,12 +266,26 @@ show its spectrum's shape. The encoder is not co-simulated.
 |---|---|---|---|---|---|
 | 0996202, before the tap chain was mended, earlier VCO and DAC | 20.4 dB | 27.5 dB | 28.9 dB | 34.1 dB | 6265 s |
 | 22e4236, tap chain mended, earlier VCO (without its start-up devices) and cascoded DAC, code 23 | 49.8 dB | 51.2 dB | 38.7 dB | 38.7 dB | 6832 s |
+| 592a99f, split-gate DAC with local switch inverters, present VCO, code 18, words paired at two clocks | 42.7 dB | 42.7 dB | 47.6 dB | 48.0 dB | 5642 s |
+| the same run, words paired at five clocks (the encoder's present pairing, applied by the post script) | 43.6 dB | 43.9 dB | 47.6 dB | 48.0 dB | same run |
 
 The first record missed the 55 dB aim by far. Its coarse word had a flat noise floor instead of a
 first-order shaped one, which led to the shorted tap chain of the design failures. With the chain
 mended the sum gains 29 dB and is limited by its third harmonic (-51.2 dBc), so it still misses the
 55 dB aim. That run used the DAC before its split gate lines, whose load on the residue changed by
-about 0.6% per unit changing side. A record with the present VCO, DAC and codes was not run yet.
+about 0.6% per unit changing side.
+
+The record of 592a99f has a cleaner coarse word (47.6 dB), but the sum is 4 dB below it and carries a
+third harmonic at -43.9 dBc, so path 2 adds more than it cancels. We fitted the residue, averaged
+over each clock, to the input at six lags and the coarse word at seven (a least-squares fit over the
+1024 clocks, hand-run script on the record). A third harmonic of 2.3 mV is left. The fine word
+follows that residue linearly (a cubic term of the residue explains nothing more), and 2.3 mV is
+0.03 fine counts, the sum's third harmonic. With the number of units that change side in each clock,
+multiplied by the input and by the coarse word, in the fit, 0.12 mV is left. So the residue's load
+still changes with the data in the converter, although the dac_load bench reads at most 0.063% per
+unit changing side. The local switch inverters leave both switches of a unit off for a moment at
+each change (DAC unit, below). The pairing moved from two to five clocks after this run, and its
+words were posted both ways.
 
 ### Crossed corners
 
