@@ -6,7 +6,11 @@ import measure
 
 FS = 1.28e9
 EDGES_PER_PERIOD = 14
-WINDOWS = ((8e-9, 29e-9), (33e-9, 56e-9))
+# the first window opens once the bias lines are up; the second opens 12 ns (15 clocks) after the
+# coarse step at 29 ns, once the coarse ring, the DAC word and the fine rings have settled (path 2
+# settles within eight clocks of the launch, path2_step)
+WINDOWS = ((14e-9, 29e-9), (41e-9, 60e-9))
+SETTLING = 12e-9
 
 
 def mean_counts(table, vdd, start, stop):

@@ -39,6 +39,18 @@ def test_post_fails_without_environment(monkeypatch):
     assert "missing or bad environment" in str(stop.value)
 
 
+def test_path2_windows_follow_the_deck():
+    deck = (ROOT / "benches" / "path2.sp").read_text()
+    step = re.search(r"^\.param step_at = ([\d.]+)n\s*$", deck, re.M)
+    tran = re.search(r"^tran\s+\S+\s+([\d.]+)n\s*$", deck, re.M)
+    assert step and tran, "the path2 deck's step or tran line is not where the test reads it"
+    step_at, end = float(step.group(1)) * 1e-9, float(tran.group(1)) * 1e-9
+    (first_start, first_stop), (second_start, second_stop) = path2_post.WINDOWS
+    assert first_stop <= step_at
+    assert second_start >= step_at + path2_post.SETTLING
+    assert second_stop <= end
+
+
 def test_post_fails_on_missing_run_file(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
