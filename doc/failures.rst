@@ -401,6 +401,33 @@ An rhigh resistor of 1.3 um in series with 1.5 kOhm of rppd lowers VCAS at fast 
 slow, which gave 14 mV at fast with 38 mV at slow (hand runs). A larger rhigh share (2.2 um) did
 not help fast any further (13 mV).
 
+Switch node discharged while a unit changed side
+------------------------------------------------
+
+The converter at slow gave a saturation margin of -89.8 mV (sign-off run of 7c022f5), while
+dac_headroom kept 37.6 mV. We reproduced it in a hand-run deck with the whole DAC, its fourteen
+dac_flop drivers and the clock driver, four units changing side every clock (slow). The flip-flop's
+Q and QB cross high, near 0.94 V, and each local inverter turned that into a low crossing of the
+switch gates. Both switches were off for about 140 ps at every change, the sink pulled ns down from
+about 118 mV to 27 mV, and the sink margin fell to -86 mV. The cascode margin was not the limit.
+
+Wiring the switch gates straight to the flip-flop's outputs keeps both switches on around a change,
+and the deck then gave +1.9 mV. The converter at slow still gave -42.2 mV, because after a late
+decision one flip-flop's outputs both sat half way for about 0.5 ns, which left both switches half on
+and ns at 71 mV. Each switch pair is now driven by two cross-coupled NANDs, gc = NAND(CB, gb) and
+gb = NAND(C, gc). A gate cannot fall before the other gate is up, so one switch is always on, and the
+pair holds its state while both word lines are high or half way. The converter at slow then gave
+-1.3 mV, and what was left was static. A unit on the higher residue has its cascode gate line pulled
+down by the lower one, so its ns sits lowest when the residues are furthest apart (ns 112 mV against
+a vdss of 113 mV). The dac_headroom bench holds the other residue at 0.85 V, which lifts the gate
+line by about 40 mV, so its figure is optimistic for the converter.
+
+The converter's cascode margin at slow was 64 mV, so VCAS was raised by lengthening the leg's rhigh
+from 1.3 um to 2.2 um. The converter gives 17.2 mV at slow (sink, cascode 48.9 mV) and 11.8 mV at tt
+(sink, cascode 23.0 mV). From the change between the two converter runs at slow and from the
+hand-run deck at tt, a further 0.8 um of rhigh would balance the two near 30 mV at slow but leave
+the cascode at tt near 5 mV, so it was not taken.
+
 
 Ring current cap collapsed at slow
 ----------------------------------

@@ -45,7 +45,7 @@ clone (`.ci/run`), and sim is `signoff sim signoff/adc.toml BENCH --corner C` of
 | startup | at most 100 ns | 23.0 (CI) | bench stopped (CI, open): the coarse ring at -FS runs near 53 MHz with code 31, under two periods in the 40 ns final window | 19.6 (CI) | startup |
 | dac_noise (85 C) | at most 80 uV | 68.8 (sim) | 77.0 (sim) | 61.6 (sim) | dac_noise |
 | dac_mismatch | sigma/mean at most 3% | 1.58% (sim, 30 samples) | | | dac_mismatch |
-| dac_headroom | at least 0 mV at slow | -92.1 (sim) | -89.8 (CI, open) | | converter |
+| dac_headroom | at least 0 mV at slow | 11.8 (sim, present DAC) | 17.2 (sim, present DAC) | | converter |
 | power | at most 12 mW at tt | 10.50 (sim) | 7.76 (CI) | | converter |
 | path2_rejection (project) | at least 30 dB | 11.4 (CI, open) | 11.2 (CI, open) | 10.3 (CI, open) | path2_step |
 | trim_headroom (project) | code 2 to 29 | search 17, listed 18 | search 29 (gain 0.952 there), listed 31 | listed 14 | trim (CI), path2 |
@@ -56,9 +56,12 @@ minutes on eight cores, and its converter runs at tt and fast were stopped by th
 guard while the start-up bench ran twelve ngspice runs beside them, so those figures come from the
 sim run. The guards are now sized for a loaded run and the start-up bench runs two cases at a time.
 The converter at slow reads its first level above its second (14.0 against 12.1), which is the open
-staircase row. The sat_margin_mv figure is the smallest over the whole run, and the switch node of
-each unit drops to about 40 mV while its local drivers switch (DAC unit, below). Rows marked open
-stand in `signoff/pending` with their reasons.
+staircase row. The sat_margin_mv figure is the smallest over the whole run. It was -92.1 mV at tt
+(sim) and -89.8 mV at slow (CI) before the DAC's switch drivers were changed (DAC unit, below). The
+converter runs with the present DAC, `signoff sim signoff/adc.toml converter --corner C` on the
+schematic, gave the dac_headroom figures above, a staircase error of 0.24 LSB at tt and 1.88 LSB at
+slow (first level 14.0 against 12.6), and 10.62 and 7.85 mW. Rows marked open stand in
+`signoff/pending` with their reasons.
 
 ### VCO
 
@@ -104,10 +107,12 @@ included), so the four take about 6.8 mW. By the node voltages of that run, roug
 Each DAC unit is a sink (42 um by 1 um), a switch pair (4 um) whose common node ns is the sink's
 drain, and one output cascode per side (6 um by 0.13 um) with its drain on RESP or RESN, so the
 residue nodes see only cascode drains. A keep-alive sink of 4 um by 2 um on each cascode source keeps
-the off cascode conducting. Each switch gate has its own inverter in the cell, fed from the
-flip-flop's opposite output (gc from CB, gb from C), with a 4 um pull-up and a 1 um pull-down. Their
-switching threshold sets how long both switches are off around a change, which sets the kicks on
-the cascode gate lines (design failures).
+the off cascode conducting. The switch gates come from two cross-coupled NANDs in the cell,
+gc = NAND(CB, gb) and gb = NAND(C, gc), with 2 um devices. A gate can fall only after the other gate
+is up, so one switch is on at every moment, and the pair holds its state while both word lines are
+high (the flip-flop's overlap at a change) or both sit half way after a late decision. With a plain
+inverter on each gate, both switches were off for about 140 ps at every change and the sink pulled
+its drain down to about 30 mV (design failures).
 
 The cascode gates are split by side. The cascodes that sink from RESP share the line vcasp and those
 that sink from RESN share vcasn. Each line is a divider between VCAS (2.5 kOhm of rppd) and the
@@ -128,8 +133,10 @@ has an output resistance of only about 28 kOhm, so the units are 42 um wide, whi
 current at 39.5, 36.9 and 42.2 uA at tt, slow and fast (dac_mismatch deck without mismatch, hand
 runs), against 39.9, 37.7 and 42.1 uA for the 80 um unit. The VCO bias copies use the same 42 um
 sink. VCAS comes from nine tenths of one master element, a PMOS mirror (16 um by 2 um) and a
-diode-connected 0.8 um by 0.2 um NMOS under 1.5 kOhm of rppd and 1.3 um of rhigh, decoupled by
-0.1 pF of cap_cmim. The rhigh share lowers VCAS at fast and raises it at slow. An NMOS from VDD with
+diode-connected 0.8 um by 0.2 um NMOS under 1.5 kOhm of rppd and 2.2 um of rhigh, decoupled by
+0.1 pF of cap_cmim. The rhigh share lowers VCAS at fast and raises it at slow. Its length sets the
+split of the headroom between the sink and the on-side cascode in the converter, where a unit on the
+higher residue has the lowest switch node. An NMOS from VDD with
 its gate on the IREF pin pulls VCAS up during the supply ramp and is off once VCAS is up.
 
 The figures below are from the schematic, with `signoff sim signoff/adc.toml BENCH --corner C` for
@@ -171,10 +178,9 @@ units on each side and the fine VCO input, so the 234 ps aim cannot be met with 
 
 Before the split gate lines, with the 80 um unit and one VCAS, path2 gave a gain of 1.013 and
 path2_step a gain of 1.175, a delay of 3.62 clocks and a rejection of 9.2 dB at tt (trim code 23).
-Neither bench, nor the converter, has been rerun with the present unit. Note that the converter's
-saturation probes copy an 80 um by 2 um sink and take the cascode gate from VCAS, so its
-sat_margin_mv no longer describes this unit until the probes follow it. Rows that miss their aim
-stand in `signoff/pending`.
+Neither bench has been rerun with the present unit. The converter has (below). Its saturation
+probes copy the 42 um sink and take each cascode's gate from its own line (vcasp or vcasn). Rows
+that miss their aim stand in `signoff/pending`.
 
 ### Tap chains
 
