@@ -115,15 +115,17 @@ inverter on each gate, both switches were off for about 140 ps at every change a
 its drain down to about 30 mV (design failures).
 
 The cascode gates are split by side. The cascodes that sink from RESP share the line vcasp and those
-that sink from RESN share vcasn. Each line is a divider between VCAS (2.5 kOhm of rppd) and the
+that sink from RESN share vcasn. Each line is a divider between VCAS (2.9 kOhm of rppd) and the
 opposite residue node (29 kOhm, half rppd and half rhigh), decoupled by 50 fF of cap_cmim, so
-vcasp = 0.92 VCAS + 0.08 RESN. This is what keeps the residue's load nearly independent of the
+vcasp = 0.91 VCAS + 0.09 RESN. This is what keeps the residue's load nearly independent of the
 data. When a unit changes side, its switch node moves from the source of one cascode to the source
 of the other, and the charge for that step comes from the new side. With one VCAS the two sources differ by gds/gm of the cascode times the residue
 difference, about 0.07 in this kit, and the DAC behaved like a switched capacitor across the residue
 whose size followed the number of units changing side. Pulling each side's gate toward the other
-side's residue by the same 0.08 holds both sources at one voltage, and it also evens the split of the
-sink current while both switches are on. The gds/gm of the cascodes is lower at slow and higher at
+side's residue by about the same fraction holds both sources at one voltage, and it also evens the
+split of the sink current while both switches are on. The switch drivers also move charge at each
+change. A gap between the two switches raises the gain change per unit and an overlap lowers it, so
+k was 0.08 with the inverter drivers and is 0.09 with the latched ones (design failures). The gds/gm of the cascodes is lower at slow and higher at
 fast, and the rhigh half of the long arm moves k the same way, since rhigh spreads by 25% over the
 corners and has a temperature coefficient of -2300 ppm/K, against 10% and +170 ppm/K for rppd.
 
