@@ -414,7 +414,8 @@ about 118 mV to 27 mV, and the sink margin fell to -86 mV. The cascode margin wa
 Wiring the switch gates straight to the flip-flop's outputs keeps both switches on around a change,
 and the deck then gave +1.9 mV. The converter at slow still gave -42.2 mV, because after a late
 decision one flip-flop's outputs both sat half way for about 0.5 ns, which left both switches half on
-and ns at 71 mV. Each switch pair is now driven by two cross-coupled NANDs, gc = NAND(CB, gb) and
+and ns at 71 mV. It also moved dac_load's change from the word at slow from +0.063% to -0.082%.
+Each switch pair is now driven by two cross-coupled NANDs, gc = NAND(CB, gb) and
 gb = NAND(C, gc). A gate cannot fall before the other gate is up, so one switch is always on, and the
 pair holds its state while both word lines are high or half way. The converter at slow then gave
 -1.3 mV, and what was left was static. A unit on the higher residue has its cascode gate line pulled
@@ -422,11 +423,21 @@ down by the lower one, so its ns sits lowest when the residues are furthest apar
 a vdss of 113 mV). The dac_headroom bench holds the other residue at 0.85 V, which lifts the gate
 line by about 40 mV, so its figure is optimistic for the converter.
 
-The converter's cascode margin at slow was 64 mV, so VCAS was raised by lengthening the leg's rhigh
-from 1.3 um to 2.2 um. The converter gives 17.2 mV at slow (sink, cascode 48.9 mV) and 11.8 mV at tt
-(sink, cascode 23.0 mV). From the change between the two converter runs at slow and from the
-hand-run deck at tt, a further 0.8 um of rhigh would balance the two near 30 mV at slow but leave
-the cascode at tt near 5 mV, so it was not taken.
+The latched drivers moved the residue's load. The off cascode's source sits about 140 mV above ns,
+because its keep-alive sink carries only 1.7 uA, and when the latch turns that switch on before the
+other one is off, the charge on it lifts ns, which the new side then pays for. Where the former gap
+added to the gain change per unit, this overlap takes from it. With k = 0.08 dac_load gave -0.060%
+from the input and -0.105% from the word at tt, and -0.015% and -0.077% at slow, against -0.015% and
++0.011% at tt with the inverters. Both figures rise with k. A reduced dac_load deck (the word cases
+with 0 and 12 units changing side, the input cases with 0 and 14) gave +0.060% and +0.009% at tt and
++0.105% and +0.034% at slow with k = 0.10, so the short arms went from 2.5 to 2.9 kOhm (k = 0.09).
+
+The converter's cascode margin at slow was 64 mV before these changes, so VCAS was raised by
+lengthening the leg's rhigh, which takes headroom from the cascodes and gives it to the sinks. A
+larger k lowers the gate line of a unit whose partner residue is low, and with k = 0.09 and 2.2 um
+of rhigh the converter gave only 3.1 mV at slow. With 3.0 um of rhigh it gives 15.6 mV at slow (sink,
+cascode 21.3 mV) and 14.1 mV at tt (cascode, sink 22.7 mV). The two margins are close at both
+corners, so 30 mV is out of reach without a lower sink vdss or a lower switch drop.
 
 
 Ring current cap collapsed at slow

@@ -45,7 +45,7 @@ clone (`.ci/run`), and sim is `signoff sim signoff/adc.toml BENCH --corner C` of
 | startup | at most 100 ns | 23.0 (CI) | bench stopped (CI, open): the coarse ring at -FS runs near 53 MHz with code 31, under two periods in the 40 ns final window | 19.6 (CI) | startup |
 | dac_noise (85 C) | at most 80 uV | 68.8 (sim) | 77.0 (sim) | 61.6 (sim) | dac_noise |
 | dac_mismatch | sigma/mean at most 3% | 1.58% (sim, 30 samples) | | | dac_mismatch |
-| dac_headroom | at least 0 mV at slow | 11.8 (sim, present DAC) | 17.2 (sim, present DAC) | | converter |
+| dac_headroom | at least 0 mV at slow | 14.1 (sim, present DAC) | 15.6 (sim, present DAC) | | converter |
 | power | at most 12 mW at tt | 10.50 (sim) | 7.76 (CI) | | converter |
 | path2_rejection (project) | at least 30 dB | 11.4 (CI, open) | 11.2 (CI, open) | 10.3 (CI, open) | path2_step |
 | trim_headroom (project) | code 2 to 29 | search 17, listed 18 | search 29 (gain 0.952 there), listed 31 | listed 14 | trim (CI), path2 |
@@ -59,8 +59,8 @@ The converter at slow reads its first level above its second (14.0 against 12.1)
 staircase row. The sat_margin_mv figure is the smallest over the whole run. It was -92.1 mV at tt
 (sim) and -89.8 mV at slow (CI) before the DAC's switch drivers were changed (DAC unit, below). The
 converter runs with the present DAC, `signoff sim signoff/adc.toml converter --corner C` on the
-schematic, gave the dac_headroom figures above, a staircase error of 0.24 LSB at tt and 1.88 LSB at
-slow (first level 14.0 against 12.6), and 10.62 and 7.85 mW. Rows marked open stand in
+schematic, gave the dac_headroom figures above, a staircase error of 0.26 LSB at tt and 1.34 LSB at
+slow (first level 14.0 against 13.25), and 10.65 and 7.86 mW. Rows marked open stand in
 `signoff/pending` with their reasons.
 
 ### VCO
@@ -135,7 +135,7 @@ has an output resistance of only about 28 kOhm, so the units are 42 um wide, whi
 current at 39.5, 36.9 and 42.2 uA at tt, slow and fast (dac_mismatch deck without mismatch, hand
 runs), against 39.9, 37.7 and 42.1 uA for the 80 um unit. The VCO bias copies use the same 42 um
 sink. VCAS comes from nine tenths of one master element, a PMOS mirror (16 um by 2 um) and a
-diode-connected 0.8 um by 0.2 um NMOS under 1.5 kOhm of rppd and 2.2 um of rhigh, decoupled by
+diode-connected 0.8 um by 0.2 um NMOS under 1.5 kOhm of rppd and 3.0 um of rhigh, decoupled by
 0.1 pF of cap_cmim. The rhigh share lowers VCAS at fast and raises it at slow. Its length sets the
 split of the headroom between the sink and the on-side cascode in the converter, where a unit on the
 higher residue has the lowest switch node. An NMOS from VDD with
