@@ -6,22 +6,38 @@ import command_deck
 import measure
 import path2_post
 
+FIXED_LEGS = 37
 UNTRIMMED = 16
 CODES = range(32)
 TRIM_INCLUDE = ".include $ROOT/spice/trim_codes.spice"
+# half a code's step near the middle of the range; a gain further from one than this gets a third run
+HALF_STEP = 0.5 / (FIXED_LEGS + UNTRIMMED)
 
 
 def slope(code):
     """VCO slope of a trim code, relative to the untrimmed one."""
-    return (24 + code) / (24 + UNTRIMMED)
+    return (FIXED_LEGS + code) / (FIXED_LEGS + UNTRIMMED)
+
+
+def clamp(code):
+    return min(max(round(code), CODES[0]), CODES[-1])
 
 
 def code_for_unity(code, gain):
     """Code whose slope brings a gain measured at `code` to one; the slope scales the gain linearly."""
     if not gain > 0:
         raise measure.MeasureError(f"path-2 gain of {gain} cannot be trimmed")
-    wanted = (24 + code) / gain - 24
-    return min(max(round(wanted), CODES[0]), CODES[-1])
+    return clamp((FIXED_LEGS + code) / gain - FIXED_LEGS)
+
+
+def code_between(first_code, first_gain, second_code, second_gain):
+    """Code where the line through two measured gains crosses one."""
+    if first_code == second_code or not second_gain != first_gain:
+        raise measure.MeasureError("two distinct codes with distinct gains are needed")
+    per_code = (second_gain - first_gain) / (second_code - first_code)
+    if not per_code > 0:
+        raise measure.MeasureError(f"path-2 gain falls with the code ({first_gain} at {first_code}, {second_gain} at {second_code})")
+    return clamp(second_code + (1 - second_gain) / per_code)
 
 
 def trim_pins(code, vdd):
@@ -39,7 +55,16 @@ def main():
         folder, vdd, header, netlist = command_deck.corner()
         first = gain_at(UNTRIMMED, folder, vdd, header, netlist)
         code = code_for_unity(UNTRIMMED, first)
-        gain = gain_at(code, folder, vdd, header, netlist)
+        gain = gain_at(code, folder, vdd, header, netlist) if code != UNTRIMMED else first
+
+        # the slope is not exactly linear in the code, so a miss of more than half a step is
+        # corrected once from the two measured points
+        if abs(gain - 1) > HALF_STEP and code != UNTRIMMED:
+            third = code_between(UNTRIMMED, first, code, gain)
+            if third != code:
+                third_gain = gain_at(third, folder, vdd, header, netlist)
+                if abs(third_gain - 1) < abs(gain - 1):
+                    code, gain = third, third_gain
     except measure.MeasureError as error:
         sys.exit(f"trim: {error}")
     print(f"untrimmed_gain = {first:.4f}")

@@ -10,19 +10,45 @@ import trim  # noqa: E402
 
 
 def test_code_for_unity_known_answers():
+    # 37 fixed legs: the slope is (37 + code)/53 of code 16's
     assert trim.code_for_unity(16, 1.0) == 16
-    assert trim.code_for_unity(16, 0.8) == 26
-    assert trim.code_for_unity(16, 1.25) == 8
+    assert trim.code_for_unity(16, 53 / 63) == 26
+    assert trim.code_for_unity(16, 53 / 45) == 8
 
 
 def test_code_for_unity_from_another_code():
-    # at code 23 the slope is 47/40; a gain of 1.175 there is 1.0 at code 16
-    assert trim.code_for_unity(23, 1.175) == 16
+    # at code 23 the slope is 60/53; a gain of 60/53 there is 1.0 at code 16
+    assert trim.code_for_unity(23, 60 / 53) == 16
 
 
 def test_code_for_unity_stays_in_range():
     assert trim.code_for_unity(16, 0.5) == 31
     assert trim.code_for_unity(16, 3.0) == 0
+
+
+def test_code_between_known_answers():
+    # 0.02 a code: one is crossed 5 codes above 0.9 at 16
+    assert trim.code_between(16, 0.90, 21, 1.00) == 21
+    assert trim.code_between(16, 0.90, 20, 0.98) == 21
+    assert trim.code_between(20, 0.98, 16, 0.90) == 21
+    # from above: 1.10 at 16, 1.04 at 13, 0.02 a code, one at 11
+    assert trim.code_between(16, 1.10, 13, 1.04) == 11
+
+
+def test_code_between_stays_in_range():
+    assert trim.code_between(16, 0.5, 20, 0.52) == 31
+    assert trim.code_between(16, 1.5, 12, 1.46) == 0
+
+
+def test_code_between_refuses_a_flat_or_falling_gain():
+    with pytest.raises(measure.MeasureError):
+        trim.code_between(16, 0.9, 16, 0.95)
+    with pytest.raises(measure.MeasureError):
+        trim.code_between(16, 0.9, 20, 0.9)
+    with pytest.raises(measure.MeasureError):
+        trim.code_between(16, 0.9, 20, 0.8)
+    with pytest.raises(measure.MeasureError):
+        trim.code_between(16, 0.9, 20, float("nan"))
 
 
 def test_code_for_unity_refuses_a_gain_that_cannot_be_trimmed():
