@@ -6,17 +6,14 @@ import command_deck
 import measure
 import path2_post
 
-FIXED_LEGS = 37
-UNTRIMMED = 16
+FIXED_LEGS = 39
+# the first run sits low in the range: at fast a high code swings the fine ring so far that its
+# slow end shows too few edges in the path-2 window
+FIRST_CODE = 8
 CODES = range(32)
 TRIM_INCLUDE = ".include $ROOT/spice/trim_codes.spice"
 # half a code's step near the middle of the range; a gain further from one than this gets a third run
-HALF_STEP = 0.5 / (FIXED_LEGS + UNTRIMMED)
-
-
-def slope(code):
-    """VCO slope of a trim code, relative to the untrimmed one."""
-    return (FIXED_LEGS + code) / (FIXED_LEGS + UNTRIMMED)
+HALF_STEP = 0.5 / (FIXED_LEGS + 16)
 
 
 def clamp(code):
@@ -53,21 +50,21 @@ def gain_at(code, folder, vdd, header, netlist):
 def main():
     try:
         folder, vdd, header, netlist = command_deck.corner()
-        first = gain_at(UNTRIMMED, folder, vdd, header, netlist)
-        code = code_for_unity(UNTRIMMED, first)
-        gain = gain_at(code, folder, vdd, header, netlist) if code != UNTRIMMED else first
+        first = gain_at(FIRST_CODE, folder, vdd, header, netlist)
+        code = code_for_unity(FIRST_CODE, first)
+        gain = gain_at(code, folder, vdd, header, netlist) if code != FIRST_CODE else first
 
         # the slope is not exactly linear in the code, so a miss of more than half a step is
         # corrected once from the two measured points
-        if abs(gain - 1) > HALF_STEP and code != UNTRIMMED:
-            third = code_between(UNTRIMMED, first, code, gain)
+        if abs(gain - 1) > HALF_STEP and code != FIRST_CODE:
+            third = code_between(FIRST_CODE, first, code, gain)
             if third != code:
                 third_gain = gain_at(third, folder, vdd, header, netlist)
                 if abs(third_gain - 1) < abs(gain - 1):
                     code, gain = third, third_gain
     except measure.MeasureError as error:
         sys.exit(f"trim: {error}")
-    print(f"untrimmed_gain = {first:.4f}")
+    print(f"first_gain = {first:.4f}")
     print(f"code = {code}")
     print(f"gain = {gain:.4f}")
 

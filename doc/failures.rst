@@ -476,3 +476,45 @@ With the slow code raised to 31 after the tap chain was mended, the coarse ring 
 which then holds fewer than two periods, and it stops instead of printing a figure (sign-off run of
 7c022f5). The same bench gave 23.0 ns at tt and 19.6 ns at fast. The window must follow the slowest
 ring's period (open).
+
+Ring PMOS bias line left a slow tail
+------------------------------------
+
+Path 2's answer to a one-unit DAC step kept rising by 8 to 12% for several clocks after its main
+edge (path2_step), which moved its centroid to 3.2 to 3.5 clocks and its settled gain away from the
+gain that the path2 bench reads. An exploration deck with one fine ring pair driven through 1 kOhm
+from ideal sources showed the same tail in the VCO alone. The sensor's gate line yg settled in about
+one clock and the NMOS bias line bn in two, but the PMOS bias line bp took a time constant of about
+three clocks (tt) to follow. It carried seven 30 um by 0.5 um source gates and its diode, about
+1 pF, and was driven only by the diode's transconductance at the ring current. The sources are now
+15 um wide, and MBP feeds twice the ring current into the unchanged 30 um diode, so bp carries about
+0.6 pF and sees about twice the transconductance. In the same deck the ring's frequency step has a
+centroid of 2.43, 2.45 and 2.76 clocks at tt, slow and fast, against 2.65 and 3.17 at tt and fast
+before. The narrower sources cost about 11% of the ring's frequency per unit of current, which 39
+fixed mirror legs (24 before) and a centre current of 2 IBIAS (1.65 before) restore.
+
+Path-2 bench reads the gain before path 2 settles (open)
+--------------------------------------------------------
+
+The step's settled gain was 7% above the path2 bench's gain at tt and 11% above at fast, which looked
+like a compressive fine ring pair. In the exploration deck the pair's small-signal gain at zero
+input is only 1.6% (tt) and 2.5% (fast) above its secant over 280 mV differential, and the V-to-I
+alone accounts for 1.1% of that (2.2% at slow). Most of the gap comes from the bench. Its second
+window opens 4 ns (five clocks) after the coarse step, while the fine count needs about ten clocks to
+settle, because the coarse ring, the word's launch, the residue and the fine ring are in series. A
+copy of the path2 deck at tt (code 18, before the bias change above) with the residue and the word
+saved reads 1.000 with the bench's windows, 1.055 with the second window from 37 ns and 1.062 from
+41 ns, against a step gain of 1.083. A faster VCO shrinks the error, and a later second window
+would remove it. The path2 deck is not changed here, so the trim codes still set the bench's
+reading to one.
+
+Trim search ran the fast fine ring out of the path-2 window
+-----------------------------------------------------------
+
+With 37 fixed legs the search's first run at code 16 gave path 2 a gain near 1.25 at fast, and the
+fine ring at the low end of its swing showed only two rising edges in the 21 ns window, so the search
+stopped. The first run is now at code 8. At slow, codes 23 (centre current 1.65 IBIAS) and 28
+(1.85 IBIAS) still left the low fine ring near 120 to 140 MHz, with two or three edges of a tap in
+that window, so the centre current went to 2 IBIAS. With that current slow still needed code 30
+(0.745 at code 8, 0.922 at code 23, trim search at slow), and the gain rises by only 1.2% a code
+there against 1.8% at tt. The fixed legs went to 39, which moves every code down by two.

@@ -1,10 +1,8 @@
 * VCO-gain trim code of each corner, read by corner_index (0 tt, 1 slow, 2 fast)
-* The slope of every VCO is (24 + code)/40 of its untrimmed value, so code 16 is unity.
-* path2 (signoff sim, schematic) with these codes: 1.007 at tt, 0.974 at slow and 1.008 at fast.
-* Slow takes the top code, so it has no headroom left (pending trim_headroom).
-.param trim_tt = 18
-.param trim_slow = 31
-.param trim_fast = 14
+* The sensor mirror of every VCO has 39 fixed 3 um legs and as many trimmed legs as the code.
+.param trim_tt = 11
+.param trim_slow = 28
+.param trim_fast = 6
 .param trim_code = {corner_index == 1 ? trim_slow : (corner_index == 2 ? trim_fast : trim_tt)}
 
 * static trim pins, driven to the rails

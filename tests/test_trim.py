@@ -10,15 +10,15 @@ import trim  # noqa: E402
 
 
 def test_code_for_unity_known_answers():
-    # 37 fixed legs: the slope is (37 + code)/53 of code 16's
+    # 39 fixed legs: the slope is (39 + code)/55 of code 16's
     assert trim.code_for_unity(16, 1.0) == 16
-    assert trim.code_for_unity(16, 53 / 63) == 26
-    assert trim.code_for_unity(16, 53 / 45) == 8
+    assert trim.code_for_unity(16, 55 / 65) == 26
+    assert trim.code_for_unity(16, 55 / 47) == 8
 
 
 def test_code_for_unity_from_another_code():
-    # at code 23 the slope is 60/53; a gain of 60/53 there is 1.0 at code 16
-    assert trim.code_for_unity(23, 60 / 53) == 16
+    # at code 23 the slope is 62/55; a gain of 62/55 there is 1.0 at code 16
+    assert trim.code_for_unity(23, 62 / 55) == 16
 
 
 def test_code_for_unity_stays_in_range():

@@ -303,7 +303,7 @@ The chain sweep (`make chain`) covers the flip-flops at ss and 85 C, ff and -20 
 | INP, INN | input | 0.85 V common mode, 800 mVpp differential full scale, from a 25 Ohm source each |
 | CKIN | input | 1.28 GHz clock, full swing |
 | IREF | input | 664 uA (16 units) into the pin |
-| T0..T4 | input | static VCO-gain trim, code 0 to 31, slope (24 + code)/40 |
+| T0..T4 | input | static VCO-gain trim, code 0 to 31, mirror of (37 + code) legs of 3 um |
 | C0..C13, F0..F13 | output | coarse and fine toggle words to the encoder |
 
 The trim code of each corner is listed in `spice/trim_codes.spice`.
