@@ -55,10 +55,17 @@ def main():
         gain = gain_at(code, folder, vdd, header, netlist) if code != FIRST_CODE else first
 
         # the slope is not exactly linear in the code, so a miss of more than half a step is
-        # corrected once from the two measured points
-        if abs(gain - 1) > HALF_STEP and code != FIRST_CODE:
-            third = code_between(FIRST_CODE, first, code, gain)
-            if third != code:
+        # corrected once from the two measured points; two close codes can read in the wrong order
+        # (the legs' switches are not scaled alike), and then the better of the two is kept
+        second = code
+        if abs(gain - 1) > HALF_STEP and second != FIRST_CODE:
+            try:
+                third = code_between(FIRST_CODE, first, second, gain)
+            except measure.MeasureError:
+                third = second
+            if abs(first - 1) < abs(gain - 1):
+                code, gain = FIRST_CODE, first
+            if third not in (FIRST_CODE, second):
                 third_gain = gain_at(third, folder, vdd, header, netlist)
                 if abs(third_gain - 1) < abs(gain - 1):
                     code, gain = third, third_gain

@@ -82,3 +82,30 @@ def test_corner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(measure.MeasureError):
         command_deck.corner()
+
+
+def run_search(monkeypatch, capsys, gains):
+    measured = []
+
+    def gain_at(code, folder, vdd, header, netlist):
+        measured.append(code)
+        return gains(code)
+
+    monkeypatch.setattr(trim.command_deck, "corner", lambda: ("f", 1.2, "h", "n"))
+    monkeypatch.setattr(trim, "gain_at", gain_at)
+    trim.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return measured, int(printed["code"]), float(printed["gain"])
+
+
+def test_search_refines_a_code_that_the_slope_model_misses(monkeypatch, capsys):
+    # 1.2% a code from 0.745 at code 8, as at slow: the slope model picks 24, the secant 29
+    measured, code, gain = run_search(monkeypatch, capsys, lambda code: 0.745 + 0.012 * (code - 8))
+    assert measured == [8, 24, 29]
+    assert code == 29 and abs(gain - 0.997) < 1e-9
+
+
+def test_search_keeps_the_better_code_when_two_read_in_the_wrong_order(monkeypatch, capsys):
+    measured, code, gain = run_search(monkeypatch, capsys, {8: 1.025, 7: 1.028}.get)
+    assert measured == [8, 7]
+    assert code == 8 and gain == 1.025
