@@ -2,7 +2,7 @@
 * The sensor mirror of every VCO has 39 fixed 3 um legs and as many trimmed legs as the code.
 .param trim_tt = 11
 .param trim_slow = 28
-.param trim_fast = 6
+.param trim_fast = 8
 .param trim_code = {corner_index == 1 ? trim_slow : (corner_index == 2 ? trim_fast : trim_tt)}
 
 * static trim pins, driven to the rails

@@ -63,41 +63,47 @@ stand in `signoff/pending` with their reasons.
 ### VCO
 
 Each ring is driven by a degenerated NMOS V-to-I whose drain is held at VDD - 0.2 V by a flipped
-voltage follower. The follower's PMOS is mirrored into the ring's bias diode by 24 fixed and 31
-trimmed 3 um legs, an identical replica at the quantizer's common mode is subtracted, and 1.65 IBIAS
-sets the centre. There is no current cap. The ring's frequency per unit of current is within 10% at
-the three corners, while the current at the top of full scale is about the same at slow and at fast,
-so a cap in current cannot both leave slow unclipped and hold fast below 640 MHz. Each tap is a
-small inverter on the ring node followed by a 3 um driver, so the sampler's kickback no longer holds
-the tap off the rails. VLOOP and ILOOP are 0 V and 0 A probes where the stability bench breaks the
-sensor loop.
+voltage follower. The follower's PMOS is mirrored into the ring's bias diode by 39 fixed and 31
+trimmed 3 um legs, an identical replica at the quantizer's common mode is subtracted, and 2 IBIAS
+sets the centre. The NMOS bias line bn drives seven 10 um sinks. MBP copies twice the ring current
+into a 30 um PMOS diode, and its line bp drives seven 15 um sources, so the ring's PMOS side follows
+a step in about two clocks instead of leaving a tail of several clocks (design failures). There is
+no current cap. Each tap is a small inverter on the ring node followed by a 3 um driver. VLOOP and
+ILOOP are 0 V and 0 A probes where the stability bench breaks the sensor loop.
 
-Figures from the schematic, `signoff sim signoff/adc.toml BENCH --corner C`, with the listed codes.
+Figures from the schematic, `signoff sim signoff/adc.toml BENCH --corner C`, with the codes 11 (tt),
+28 (slow) and 8 (fast). The rejection at the encoder's coming pairing of three clocks is computed
+from each path2_step post log with `measure.rejection_db(response, gain, 3, 16/1280)`.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| coarse ring at 0.65 and 1.05 V, MHz | 104.7, 666.9 | 70.7, 517.2 | 139.8, 729.0 | vco |
-| fine rings, lowest and highest, MHz | 219.1, 524.6 | 178.9, 410.3 | 208.6, 540.2 | vco |
-| coarse ring at 20% overload, MHz | 710.7 | 549.0 | 787.2 | vco |
-| V-to-I saturation margin at 1.05 V, mV | 269.3 | 194.3 | 356.0 | vco |
-| Kc / Kf | 1.038 | 1.071 | 0.964 | vco |
-| code chosen by the trim search | 20 | 25 | 17 | trim |
-| path-2 gain at the listed code | 0.981 | 0.982 | 0.981 | path2, trim |
-| sensor loop phase margin, worst of four inputs, deg | 71.4 | 69.0 | 78.9 | vtoi_loop |
-| ring current step, 10% settling, clocks | 3.14 | 2.90 | 3.91 | exploration deck |
-| ring current step, centroid, clocks | 1.80 | 1.75 | 2.06 | exploration deck |
-| ring frequency step, centroid delay, clocks | 2.39 | 2.38 | 2.91 | exploration deck |
+| path-2 gain at the listed code | 1.007 | 1.001 | 1.025 (trim run, code 8) | path2, trim |
+| path-2 step, centroid after the launch, clocks | 3.07 | 3.40 | FAST_CENTROID | path2_step |
+| path-2 step, settled gain | 1.070 | 1.042 | FAST_GAIN | path2_step |
+| rejection at a pairing of 3 clocks, dB | 23.9 | 26.5 | FAST_REJ | path2_step |
+| the same with the step's gain set to 1, dB | 41.9 | 30.1 | FAST_REJ1 | path2_step |
+| sensor loop phase margin, worst of four inputs, deg | 74.1 | 72.6 | 81.8 | vtoi_loop |
 
-At tt the search chose 20 and read 0.959 there, so 21 is listed. The step figures come from a single
-fine VCO with its seven tap chains in a hand-run deck, with a 0.1 V step at its input through 25 Ohm.
-The aim is 10% within 0.3 clock, and every corner misses it by about ten times. One clock after the
-step the ring's bias diode carries only 17 to 21% of the new current. The sensor loop crosses unity
-near 200 MHz with the 0.6 pF of mirror gates on ya, and the ring's PMOS bias line (a 30 um diode and
-seven 30 um starving gates) has moved by only 13% of its step two clocks after the input at tt.
+The step now settles within eight clocks at every corner (before, 8 to 12% of it came in over the
+following six clocks), and its centroid moved from 3.22, 3.51 and 3.50 clocks to the figures above.
+Slow still misses the 3.2 clocks that a pairing of three needs. The step's gain is 6% above the
+path2 bench's gain at tt and about 5% at slow, and most of that gap is in the path2 bench, whose
+second window opens before path 2 has settled (design failures). With the second window moved from
+33 to 37 ns, the same run at tt reads 1.055 instead of 1.007, within 1.5% of the step's gain. The
+listed codes set the bench's reading near one, as the path2 row asks, so the step's gain and the
+rejection stay off until the bench waits for path 2.
 
-A coarse VCO takes 1.88 mW and a fine one 1.51 mW at tt at mid-scale (the same hand-run deck, IBIAS
-included), so the four take about 6.8 mW. By the node voltages of that run, roughly
-0.65 mA of a coarse VCO's 1.5 mA flows in the sensor, its replica and their trimmed mirrors.
+At fast the coarse rings of the path2 bench span 279 to 633 MHz with the 2 IBIAS centre, close to
+fs/2, and the bench's reading no longer falls with the code (1.038 at code 6, 1.028 at 7 and 1.025
+at 8). The centre current was raised so that the slow fine ring keeps three tap edges in the bench's
+21 ns window, so fast and slow now pull the centre current in opposite directions.
+
+The pair's own curvature was read in an exploration deck (one fine ring pair, ideal sources through
+1 kOhm, common mode 0.55 V, 5 fF on each tap): the small-signal gain at zero input over the secant
+across 280 mV differential. With the half-width sources and 24 fixed legs it was 1.014, 1.028 and
+1.024 at tt, slow and fast (1.016 and 1.025 at tt and fast before), and the V-to-I alone (DC sweep of
+the bias diode's current) gave 1.011, 1.022 and 1.011. With 37 fixed legs the V-to-I alone went to
+1.020 at fast, because the mirror output's drain moves further with the larger current swing.
 
 ### DAC unit
 
