@@ -518,3 +518,13 @@ stopped. The first run is now at code 8. At slow, codes 23 (centre current 1.65 
 that window, so the centre current went to 2 IBIAS. With that current slow still needed code 30
 (0.745 at code 8, 0.922 at code 23, trim search at slow), and the gain rises by only 1.2% a code
 there against 1.8% at tt. The fixed legs went to 39, which moves every code down by two.
+
+Fast coarse ring near fs/2 in the path-2 bench (open)
+-----------------------------------------------------
+
+With the centre current at 2 IBIAS the path2 bench at fast (code 6) drives the coarse rings from 279
+to 633 MHz with only 0.25 V differential on them, and its reading stopped following the code: 1.038
+at code 6, 1.028 at 7 and 1.025 at 8 (path2 and trim, fast). Slow needs that centre current to keep
+its low fine ring measurable, so a centre current that suits both corners must come with a ring
+whose frequency per unit of current varies less between them, or with a current cap that follows
+the trim code. Code 8 is listed for fast, where the reading is inside the row's limits.

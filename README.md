@@ -50,6 +50,10 @@ clone (`.ci/run`), and sim is `signoff sim signoff/adc.toml BENCH --corner C` of
 | path2_rejection (project) | at least 30 dB | 11.4 (CI, open) | 11.2 (CI, open) | 10.3 (CI, open) | path2_step |
 | trim_headroom (project) | code 2 to 29 | search 17, listed 18 | search 29 (gain 0.952 there), listed 31 | listed 14 | trim (CI), path2 |
 
+The VCO has changed since that run (faster PMOS bias line, 39 fixed legs, 2 IBIAS centre) and the
+codes are now 11, 28 and 8. Its path2, path2_step and vtoi_loop figures with those codes are in the
+VCO section below. The other rows have not been rerun with it.
+
 The converter run at tt also prints the bias settling time (11.4 ns, before the staircase starts at
 17.2 ns) and the residue range (0.336 to 0.727 V). The sign-off run of 7c022f5 took longer than 30
 minutes on eight cores, and its converter runs at tt and fast were stopped by their 20-minute time
