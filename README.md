@@ -82,18 +82,20 @@ from each path2_step post log with `measure.rejection_db(response, gain, 3, 16/1
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
 | path-2 gain at the listed code | 1.007 | 1.001 | 1.025 (trim run, code 8) | path2, trim |
-| path-2 step, centroid after the launch, clocks | 3.07 | 3.40 | FAST_CENTROID | path2_step |
-| path-2 step, settled gain | 1.070 | 1.042 | FAST_GAIN | path2_step |
-| rejection at a pairing of 3 clocks, dB | 23.9 | 26.5 | FAST_REJ | path2_step |
-| the same with the step's gain set to 1, dB | 41.9 | 30.1 | FAST_REJ1 | path2_step |
+| path-2 step, centroid after the launch, clocks | 3.07 | 3.40 | 3.21 | path2_step |
+| path-2 step, settled gain | 1.070 | 1.042 | 1.173 | path2_step |
+| rejection at a pairing of 3 clocks, dB | 23.9 | 26.5 | 15.7 | path2_step |
+| the same with the step's gain set to 1, dB | 41.9 | 30.1 | 35.0 | path2_step |
 | sensor loop phase margin, worst of four inputs, deg | 74.1 | 72.6 | 81.8 | vtoi_loop |
 
 The step now settles within eight clocks at every corner (before, 8 to 12% of it came in over the
 following six clocks), and its centroid moved from 3.22, 3.51 and 3.50 clocks to the figures above.
 Slow still misses the 3.2 clocks that a pairing of three needs. The step's gain is 6% above the
-path2 bench's gain at tt and about 5% at slow, and most of that gap is in the path2 bench, whose
-second window opens before path 2 has settled (design failures). With the second window moved from
-33 to 37 ns, the same run at tt reads 1.055 instead of 1.007, within 1.5% of the step's gain. The
+path2 bench's gain at tt, 4% at slow and 14% at fast. At tt most of the gap is in the path2 bench,
+whose second window opens before path 2 has settled (design failures). Read with its second window
+from 37 ns instead of 33 ns, the tt trim run at the same number of legs (37 fixed, code 13) gives
+1.055 instead of 1.007, within 1.5% of the step's gain. At fast the same reading moves from 1.028 to
+1.083 (code 7), and the rest of the fast gap comes with the coarse ring near fs/2 (below). The
 listed codes set the bench's reading near one, as the path2 row asks, so the step's gain and the
 rejection stay off until the bench waits for path 2.
 
