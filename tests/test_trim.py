@@ -10,19 +10,45 @@ import trim  # noqa: E402
 
 
 def test_code_for_unity_known_answers():
+    # 39 fixed legs: the slope is (39 + code)/55 of code 16's
     assert trim.code_for_unity(16, 1.0) == 16
-    assert trim.code_for_unity(16, 0.8) == 26
-    assert trim.code_for_unity(16, 1.25) == 8
+    assert trim.code_for_unity(16, 55 / 65) == 26
+    assert trim.code_for_unity(16, 55 / 47) == 8
 
 
 def test_code_for_unity_from_another_code():
-    # at code 23 the slope is 47/40; a gain of 1.175 there is 1.0 at code 16
-    assert trim.code_for_unity(23, 1.175) == 16
+    # at code 23 the slope is 62/55; a gain of 62/55 there is 1.0 at code 16
+    assert trim.code_for_unity(23, 62 / 55) == 16
 
 
 def test_code_for_unity_stays_in_range():
     assert trim.code_for_unity(16, 0.5) == 31
     assert trim.code_for_unity(16, 3.0) == 0
+
+
+def test_code_between_known_answers():
+    # 0.02 a code: one is crossed 5 codes above 0.9 at 16
+    assert trim.code_between(16, 0.90, 21, 1.00) == 21
+    assert trim.code_between(16, 0.90, 20, 0.98) == 21
+    assert trim.code_between(20, 0.98, 16, 0.90) == 21
+    # from above: 1.10 at 16, 1.04 at 13, 0.02 a code, one at 11
+    assert trim.code_between(16, 1.10, 13, 1.04) == 11
+
+
+def test_code_between_stays_in_range():
+    assert trim.code_between(16, 0.5, 20, 0.52) == 31
+    assert trim.code_between(16, 1.5, 12, 1.46) == 0
+
+
+def test_code_between_refuses_a_flat_or_falling_gain():
+    with pytest.raises(measure.MeasureError):
+        trim.code_between(16, 0.9, 16, 0.95)
+    with pytest.raises(measure.MeasureError):
+        trim.code_between(16, 0.9, 20, 0.9)
+    with pytest.raises(measure.MeasureError):
+        trim.code_between(16, 0.9, 20, 0.8)
+    with pytest.raises(measure.MeasureError):
+        trim.code_between(16, 0.9, 20, float("nan"))
 
 
 def test_code_for_unity_refuses_a_gain_that_cannot_be_trimmed():
@@ -56,3 +82,30 @@ def test_corner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(measure.MeasureError):
         command_deck.corner()
+
+
+def run_search(monkeypatch, capsys, gains):
+    measured = []
+
+    def gain_at(code, folder, vdd, header, netlist):
+        measured.append(code)
+        return gains(code)
+
+    monkeypatch.setattr(trim.command_deck, "corner", lambda: ("f", 1.2, "h", "n"))
+    monkeypatch.setattr(trim, "gain_at", gain_at)
+    trim.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return measured, int(printed["code"]), float(printed["gain"])
+
+
+def test_search_refines_a_code_that_the_slope_model_misses(monkeypatch, capsys):
+    # 1.2% a code from 0.745 at code 8, as at slow: the slope model picks 24, the secant 29
+    measured, code, gain = run_search(monkeypatch, capsys, lambda code: 0.745 + 0.012 * (code - 8))
+    assert measured == [8, 24, 29]
+    assert code == 29 and abs(gain - 0.997) < 1e-9
+
+
+def test_search_keeps_the_better_code_when_two_read_in_the_wrong_order(monkeypatch, capsys):
+    measured, code, gain = run_search(monkeypatch, capsys, {8: 1.025, 7: 1.028}.get)
+    assert measured == [8, 7]
+    assert code == 8 and gain == 1.025
