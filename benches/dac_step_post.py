@@ -10,7 +10,7 @@ RAMP = 2e-9
 TAIL_FIRST = 1
 TAIL_LAST = 12
 LATER = 6
-WINDOW = 3
+WINDOW = 4
 
 
 def charge(time, current, start, stop):

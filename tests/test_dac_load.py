@@ -123,6 +123,15 @@ def test_settle_after_ignores_a_clock_ripple():
     assert settle == pytest.approx(tau * math.log(100), rel=0.02)
 
 
+def test_settle_after_of_a_slow_exponential():
+    tau = 0.55e-9
+    time = np.linspace(0, 14 * PERIOD, 28001)
+    start = 3 * PERIOD
+    signal = np.where(time < start, 0.0, 0.085 * (1 - np.exp(-(time - start) / tau)))
+    settle, _ = dac_step_post.settle_after(time, signal, start, PERIOD)
+    assert settle == pytest.approx(tau * math.log(100), rel=0.02)
+
+
 def test_settle_after_fails_when_still_moving():
     time = np.linspace(0, 14 * PERIOD, 28001)
     start = 3 * PERIOD
