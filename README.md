@@ -143,38 +143,44 @@ its gate on the IREF pin pulls VCAS up during the supply ramp and is off once VC
 
 The figures below are from the schematic, with `signoff sim signoff/adc.toml BENCH --corner C` for
 dac_headroom, dac_noise and dac_mismatch (`--samples 30`), and with `signoff sim
-signoff/records/adc_records.toml BENCH --corner C` for dac_load, dac_step and dac_ramp. The benches
-launch the word through dac_flop, as the converter does.
+signoff/records/adc_records.toml BENCH --corner C` for dac_load, dac_step and dac_ramp, and the last
+row from the converter runs. The benches launch the word through dac_flop, as the converter does.
+The dac_ramp row is from the unit with inverter drivers and k = 0.08, and has not been rerun.
 
 | Figure | Aim | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| residue gain change per unit changing side, from the input | at most 0.05% | -0.015% | +0.009% | -0.014% | dac_load |
-| same, from the word | at most 0.05% | +0.011% | +0.063% | +0.006% | dac_load |
-| ripple on vbn, VCAS and the cascode gate lines with 14 units toggling (p-p) | small | 8.2, 11, 58 mV | 8.9, 20, 71 mV | 8.5, 11, 46 mV | dac_load |
-| sink and on-side cascode margin at the corner's lowest residue | at least 30 mV | 40.2, 39.8 mV at 0.38 V | 37.6, 50.1 mV at 0.35 V | 41.7, 13.9 mV at 0.40 V | dac_headroom |
-| smaller of the two at 0.39 V | at least 30 mV | 42.1 mV | 44.1 mV | 5.8 mV | dac_headroom |
-| residue node capacitance, DAC share, 14 cascodes on and off | at most 100 fF | 277, 120 fF | 262, 118 fF | 286, 122 fF | dac_headroom |
-| noise at 85 C, mid-scale and full-scale code | at most 60 uV | 54.5, 68.8 uV | 58.5, 77.0 uV | 50.4, 61.6 uV | dac_noise |
-| unit current sigma/mean, 30 samples | at most 1.7% | 1.58% | | | dac_mismatch |
-| residue settling to 1% after the switch gates move | 234 ps | 2084 ps | 2213 ps | 1916 ps | dac_step |
-| DAC current settling to 1% | | 445 ps | 203 ps | 461 ps | dac_step |
-| vbn, VCAS and the gate lines within 1% after the 2 ns ramp | 5 ns | -0.1, 11.4, 11.5 ns | -1.2, 12.1, 12.2 ns | 4.7, 10.8, 10.9 ns | dac_step |
+| residue gain change per unit changing side, from the input | at most 0.05% | -0.010% | +0.037% | -0.005% | dac_load |
+| same, from the word | at most 0.05% | -0.057% | -0.028% | -0.037% | dac_load |
+| ripple on vbn, VCAS and the cascode gate lines with 14 units toggling (p-p) | small | 2.6, 11, 51 mV | 2.5, 10, 46 mV | 2.9, 11, 52 mV | dac_load |
+| sink and on-side cascode margin at the corner's lowest residue | at least 30 mV | 72.8, 3.9 mV at 0.38 V | 71.5, 11.3 mV at 0.35 V | 66.6, -13.4 mV at 0.40 V | dac_headroom |
+| smaller of the two at 0.39 V | at least 30 mV | 11.9 mV | 44.9 mV | -21.2 mV | dac_headroom |
+| residue node capacitance, DAC share, 14 cascodes on and off | at most 100 fF | 274, 122 fF | 260, 119 fF | 285, 124 fF | dac_headroom |
+| noise at 85 C, mid-scale and full-scale code | at most 60 uV | 55.1, 68.8 uV | 59.1, 74.0 uV | 50.9, 62.0 uV | dac_noise |
+| unit current sigma/mean, 30 samples | at most 1.7% | 1.52% | | | dac_mismatch |
+| residue settling to 1% after the word line moves | 234 ps | 2294 ps | 2508 ps | 2070 ps | dac_step |
+| DAC current settling to 1% | | 568 ps | 638 ps | 526 ps | dac_step |
+| vbn, VCAS and the gate lines within 1% after the 2 ns ramp | 5 ns | -0.05, 12.1, 12.2 ns | -1.2, 12.8, 12.9 ns | 5.2, 11.3, 11.4 ns | dac_step |
 | slowest bias line within 1%, from the end of the 2 ns and of the 1 us ramp | well under 100 ns | 11.3, -129 ns | 12.4, -43 ns | 10.7, -224 ns | dac_ramp |
-| off-cascode charge after the launch clock, up to clock 12 | at most 0.1 fC | 0.027 fC | 0.056 fC | 0.027 fC | dac_step |
-| same from the second clock after the launch clock | | 0.0003 fC | 0.0003 fC | 0.0005 fC | dac_step |
+| off-cascode charge after the launch clock, up to clock 12 | at most 0.1 fC | 0.081 fC | 0.81 fC | 0.054 fC | dac_step |
+| same from the second clock after the launch clock | | 0.0008 fC | 0.0017 fC | 0.0009 fC | dac_step |
+| smallest sink and on-side cascode margin over the converter run | at least 0 mV at slow | 22.7, 14.1 mV | 15.6, 21.3 mV | 15.4, -3.4 mV | converter |
 
-The change from the input stays within 0.015% at every corner. The change from the word is larger at
-slow (0.063%), because with D1 = -1 or +1 eight units sit on one side and six on the other, so the
-kicks that the switching cascodes put on their gate lines and on VCAS no longer cancel between the
-two sides (design failures). The sine record at tt gave a third harmonic of about -35 dBc with the
-cascoded unit's 0.53% to 0.65%. Scaling it by the worst figure here, 0.063% at slow, gives about
--54 dBc, so the bench's figures do not show the -70 dBc aim, and the sine record has not been rerun.
+The change from the word is lower than the change from the input at every corner, by 0.03 to 0.07%,
+because with D1 = -1 or +1 eight units sit on one side and six on the other, so the kicks that the
+switching cascodes put on their gate lines and on VCAS no longer cancel between the two sides
+(design failures). k = 0.09 places the two about evenly around zero, and the word path at tt
+(-0.057%) misses 0.05%. The sine record at tt gave a third harmonic of about -35 dBc with the
+cascoded unit's 0.53% to 0.65%. Scaling it by the worst figure here, 0.057% at tt, gives about
+-55 dBc, so the bench's figures do not show the -70 dBc aim, and the sine record has not been rerun.
 A negative time in the ramp row means that the line was within 1% of its final value before the
 1 us ramp ended.
 
 The gate lines follow the residue with a time constant of about 0.3 ns, and through the sinks'
-output resistance they move the unit currents by about 3% of a residue step, so a residue step
-overshoots and settles in about 2 ns instead of 1.2 ns. This tail is linear in the residue. The
+output resistance they move the unit currents by about 3.5% of a residue step, so a residue step
+overshoots and settles in 2.1 to 2.5 ns instead of 1.2 ns. At slow, 0.81 fC of the off cascode's tail
+falls in the clock after the launch clock, against 0.056 fC with the inverter drivers. The latch
+turns the old switch off only after the new one is on, which is the likely cause (not checked).
+From the second clock on the tail is below 0.002 fC at every corner. This tail is linear in the residue. The
 residue settling is otherwise set by the residue node itself, 1 kOhm and about 0.28 pF with seven
 units on each side and the fine VCO input, so the 234 ps aim cannot be met with this resistor.
 
