@@ -431,13 +431,28 @@ from the input and -0.105% from the word at tt, and -0.015% and -0.077% at slow,
 +0.011% at tt with the inverters. Both figures rise with k. A reduced dac_load deck (the word cases
 with 0 and 12 units changing side, the input cases with 0 and 14) gave +0.060% and +0.009% at tt and
 +0.105% and +0.034% at slow with k = 0.10, so the short arms went from 2.5 to 2.9 kOhm (k = 0.09).
+With 3.0 um of rhigh (below) dac_load gives -0.010%, +0.037% and -0.005% from the input and
+-0.057%, -0.028% and -0.037% from the word at tt, slow and fast, so the word path at tt misses 0.05%
+(open).
 
 The converter's cascode margin at slow was 64 mV before these changes, so VCAS was raised by
 lengthening the leg's rhigh, which takes headroom from the cascodes and gives it to the sinks. A
 larger k lowers the gate line of a unit whose partner residue is low, and with k = 0.09 and 2.2 um
 of rhigh the converter gave only 3.1 mV at slow. With 3.0 um of rhigh it gives 15.6 mV at slow (sink,
 cascode 21.3 mV) and 14.1 mV at tt (cascode, sink 22.7 mV). The two margins are close at both
-corners, so 30 mV is out of reach without a lower sink vdss or a lower switch drop.
+corners, so 30 mV is out of reach without a lower sink vdss or a lower switch drop. At fast the
+converter gives -3.4 mV (cascode, sink 15.4 mV), and dac_headroom's cascode margin at fast fell from
+13.9 to -13.4 mV at a 0.40 V residue (open, outside the slow corner that the specification names).
+
+Residue step outlasted the step post's window
+---------------------------------------------
+
+With k = 0.09 the gate lines move the unit currents by about 3.5% of a residue step, and the residue
+at slow settled to 1% only 2.51 ns after the word line moved. The dac_step post compared the first
+three clocks after the step with the same phase six clocks later and stopped, since the error was
+still above 1% at the end of its window. It now judges four clocks. The figures are 2.29, 2.51 and
+2.07 ns at tt, slow and fast (dac_step), against 2.08, 2.21 and 1.92 ns with the inverter drivers and
+k = 0.08.
 
 
 Ring current cap collapsed at slow
