@@ -435,7 +435,7 @@ With 3.0 um of rhigh (below) dac_load gives -0.010%, +0.037% and -0.005% from th
 -0.057%, -0.028% and -0.037% from the word at tt, slow and fast, so the word path at tt misses 0.05%
 (open).
 
-The converter's cascode margin at slow was 64 mV before these changes, so VCAS was raised by
+The converter's cascode margin at slow was 64 mV with the latch and 1.3 um of rhigh, so VCAS was raised by
 lengthening the leg's rhigh, which takes headroom from the cascodes and gives it to the sinks. A
 larger k lowers the gate line of a unit whose partner residue is low, and with k = 0.09 and 2.2 um
 of rhigh the converter gave only 3.1 mV at slow. With 3.0 um of rhigh it gives 15.6 mV at slow (sink,
