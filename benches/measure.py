@@ -84,6 +84,26 @@ def ring_frequency(time, taps, threshold, start, stop):
     return float(np.mean(estimates))
 
 
+def ring_mean_frequency(time, taps, threshold, start, stop):
+    """Mean frequency of a ring over [start, stop] from the rising edges of all its N taps together.
+
+    In an odd ring the rising edges of the taps follow one another T/N apart, so the merged edges
+    give N samples a period and a ring with little more than one period in the window is still read
+    to a fraction of a percent.
+    """
+    merged = []
+    for voltage in taps:
+        voltage = np.asarray(voltage, dtype=float)
+        if voltage.shape != np.shape(time) or not np.all(np.isfinite(voltage)):
+            raise MeasureError("each tap needs one finite value per time point")
+        edges = crossings(time, voltage, threshold, rising=True)
+        merged.append(edges[(edges >= start) & (edges <= stop)])
+    merged = np.sort(np.concatenate(merged)) if merged else np.array([])
+    if merged.size < len(taps) + 1:
+        raise MeasureError(f"the ring shows less than one period between {start} and {stop}")
+    return float((merged.size - 1) / (len(taps) * (merged[-1] - merged[0])))
+
+
 def tap_edges(time, voltage, threshold, min_pulse):
     """Crossings of one tap either way, less the pairs that a flip-flop's kickback makes within min_pulse."""
     edges = np.sort(np.concatenate([crossings(time, voltage, threshold, rising=True),

@@ -79,7 +79,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(xqc.xvp.r1) v(xqc.xvp.r2) v(xqc.xvp.r3) v(xqc.xvp.r4) v(xqc.xvp.r5) v(xqc.xvp.r6) v(xqc.xvp.r7) v(xqc.xvn.r1) v(xqc.xvn.r2) v(xqc.xvn.r3) v(xqc.xvn.r4) v(xqc.xvn.r5) v(xqc.xvn.r6) v(xqc.xvn.r7) v(xqf.xvp.r1) v(xqf.xvp.r2) v(xqf.xvp.r3) v(xqf.xvp.r4) v(xqf.xvp.r5) v(xqf.xvp.r6) v(xqf.xvp.r7) v(xqf.xvn.r1) v(xqf.xvn.r2) v(xqf.xvn.r3) v(xqf.xvn.r4) v(xqf.xvn.r5) v(xqf.xvn.r6) v(xqf.xvn.r7)
-tran 20p 60n
+tran 20p 64n
 wrdata path2_taps.txt v(xqc.xvp.r1) v(xqc.xvp.r2) v(xqc.xvp.r3) v(xqc.xvp.r4) v(xqc.xvp.r5) v(xqc.xvp.r6) v(xqc.xvp.r7) v(xqc.xvn.r1) v(xqc.xvn.r2) v(xqc.xvn.r3) v(xqc.xvn.r4) v(xqc.xvn.r5) v(xqc.xvn.r6) v(xqc.xvn.r7) v(xqf.xvp.r1) v(xqf.xvp.r2) v(xqf.xvp.r3) v(xqf.xvp.r4) v(xqf.xvp.r5) v(xqf.xvp.r6) v(xqf.xvp.r7) v(xqf.xvn.r1) v(xqf.xvn.r2) v(xqf.xvn.r3) v(xqf.xvn.r4) v(xqf.xvn.r5) v(xqf.xvn.r6) v(xqf.xvn.r7)
 quit
 .endc

@@ -9,17 +9,16 @@ EDGES_PER_PERIOD = 14
 # the first window opens once the bias lines are up; the second opens 12 ns (15 clocks) after the
 # coarse step at 29 ns, once the coarse ring, the DAC word and the fine rings have settled (path 2
 # settles within eight clocks of the launch, path2_step)
-WINDOWS = ((14e-9, 29e-9), (41e-9, 60e-9))
+WINDOWS = ((12e-9, 29e-9), (41e-9, 64e-9))
 SETTLING = 12e-9
 
 
 def mean_counts(table, vdd, start, stop):
     time = measure.column(table, "time")
-    # each tap sees the word's clock-to-clock ripple over a slightly different span, so the seven are averaged
     count = {}
     for ring, prefix in (("cp", "v(xqc.xvp.r"), ("cn", "v(xqc.xvn.r"), ("fp", "v(xqf.xvp.r"), ("fn", "v(xqf.xvn.r")):
-        taps = [measure.frequency(time, measure.column(table, f"{prefix}{tap})"), vdd / 2, start, stop) for tap in range(1, 8)]
-        count[ring] = EDGES_PER_PERIOD * sum(taps) / len(taps) / FS
+        taps = [measure.column(table, f"{prefix}{tap})") for tap in range(1, 8)]
+        count[ring] = EDGES_PER_PERIOD * measure.ring_mean_frequency(time, taps, vdd / 2, start, stop) / FS
     return count["cp"] - count["cn"], count["fp"] - count["fn"]
 
 

@@ -570,6 +570,30 @@ def test_ring_settle_time_fails_when_the_grown_window_outruns_the_record():
                                  final_window=40e-9)
 
 
+def test_ring_mean_frequency_of_a_slow_ring_in_a_short_window():
+    # 130 MHz shows under two periods of each tap in 15 ns; the merged edges still read it closely
+    time = np.arange(0, 40e-9, 2e-12)
+    taps = running_ring(time, np.full(time.size, 130e6))
+    assert measure.ring_mean_frequency(time, taps, 0.6, 14e-9, 29e-9) == pytest.approx(130e6, rel=2e-3)
+
+
+def test_ring_mean_frequency_tells_two_rings_apart():
+    time = np.arange(0, 40e-9, 2e-12)
+    slow = measure.ring_mean_frequency(time, running_ring(time, np.full(time.size, 200e6)), 0.6, 10e-9, 30e-9)
+    fast = measure.ring_mean_frequency(time, running_ring(time, np.full(time.size, 400e6)), 0.6, 10e-9, 30e-9)
+    assert fast / slow == pytest.approx(2, rel=2e-3)
+
+
+def test_ring_mean_frequency_needs_a_period():
+    time = np.arange(0, 40e-9, 2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_mean_frequency(time, running_ring(time, np.full(time.size, 50e6)), 0.6, 14e-9, 29e-9)
+    taps = running_ring(time, np.full(time.size, 200e6))
+    taps[2] = taps[2][:-5]
+    with pytest.raises(measure.MeasureError):
+        measure.ring_mean_frequency(time, taps, 0.6, 10e-9, 30e-9)
+
+
 def test_ring_that_stops_fails():
     time = np.arange(0, 200e-9, 2e-12)
     frequency = np.where(time < 150e-9, 345e6, 0.0)
