@@ -105,11 +105,14 @@ at 8). The centre current was raised so that the slow fine ring keeps three tap 
 21 ns window, so fast and slow now pull the centre current in opposite directions.
 
 The pair's own curvature was read in an exploration deck (one fine ring pair, ideal sources through
-1 kOhm, common mode 0.55 V, 5 fF on each tap): the small-signal gain at zero input over the secant
-across 280 mV differential. With the half-width sources and 24 fixed legs it was 1.014, 1.028 and
-1.024 at tt, slow and fast (1.016 and 1.025 at tt and fast before), and the V-to-I alone (DC sweep of
-the bias diode's current) gave 1.011, 1.022 and 1.011. With 37 fixed legs the V-to-I alone went to
-1.020 at fast, because the mirror output's drain moves further with the larger current swing.
+1 kOhm, common mode 0.55 V at tt, 5 fF on each tap, listed codes): the small-signal gain at zero input
+over the secant across 280 mV differential. It is 1.012, 1.034 and 1.026 at tt, slow and fast (1.016
+and 1.025 at tt and fast with the earlier cell and codes). The V-to-I alone (DC sweep of the bias
+diode's current) accounts for 1.1 to 2.2% of it, and grows with the number of mirror legs, because
+the mirror output's drain moves further with the larger current swing. In the same deck a 42.5 mV
+step at each input moves the count with a centroid of 2.49, 2.55 and 2.86 clocks (2.65 and 3.17 at
+tt and fast before), and each VCO draws 1.00, 0.84 and 1.23 mA (0.83 and 1.03 mA at tt and fast
+before), so the four VCOs take about 0.8 mW more at tt.
 
 ### DAC unit
 
