@@ -488,10 +488,13 @@ one clock and the NMOS bias line bn in two, but the PMOS bias line bp took a tim
 three clocks (tt) to follow. It carried seven 30 um by 0.5 um source gates and its diode, about
 1 pF, and was driven only by the diode's transconductance at the ring current. The sources are now
 15 um wide, and MBP feeds twice the ring current into the unchanged 30 um diode, so bp carries about
-0.6 pF and sees about twice the transconductance. In the same deck the ring's frequency step has a
-centroid of 2.43, 2.45 and 2.76 clocks at tt, slow and fast, against 2.65 and 3.17 at tt and fast
-before. The narrower sources cost about 11% of the ring's frequency per unit of current, which 39
-fixed mirror legs (24 before) and a centre current of 2 IBIAS (1.65 before) restore.
+0.6 pF and sees about twice the transconductance. The narrower sources cost about 11% of the ring's
+frequency per unit of current, which 39 fixed mirror legs (24 before) and a centre current of 2 IBIAS
+(1.65 before) restore. In the same deck the count's step has a centroid of 2.49, 2.55 and 2.86 clocks
+at tt, slow and fast, against 2.65 and 3.17 at tt and fast before. path2_step now settles within
+eight clocks, with centroids of 3.07, 3.40 and 3.21 clocks after the launch (codes 11, 28 and 8),
+so slow still misses the 3.2 clocks that a pairing of three needs. The sensor loop (about 0.7 clock)
+and bn (about one clock) are now the larger lags.
 
 Path-2 bench reads the gain before path 2 settles (open)
 --------------------------------------------------------
