@@ -81,7 +81,7 @@ from each path2_step post log with `measure.rejection_db(response, gain, 3, 16/1
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| path-2 gain at the listed code | 1.007 | 1.001 | 1.025 (trim run, code 8) | path2, trim |
+| path-2 gain at the listed code | 1.007 | 1.001 | 1.025 | path2 (tt, slow), trim (fast) |
 | path-2 step, centroid after the launch, clocks | 3.07 | 3.40 | 3.21 | path2_step |
 | path-2 step, settled gain | 1.070 | 1.042 | 1.173 | path2_step |
 | rejection at a pairing of 3 clocks, dB | 23.9 | 26.5 | 15.7 | path2_step |
