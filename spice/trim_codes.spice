@@ -1,5 +1,6 @@
 * VCO-gain trim code of each corner, read by corner_index (0 tt, 1 slow, 2 fast)
 * The sensor mirror of every VCO has 39 fixed 3 um legs and as many trimmed legs as the code.
+* path2 (signoff sim, schematic) with these codes: 1.007 at tt, 1.001 at slow and 1.025 at fast.
 .param trim_tt = 11
 .param trim_slow = 28
 .param trim_fast = 8
