@@ -87,6 +87,10 @@ from each path2_step post log with `measure.rejection_db(response, gain, 3, 16/1
 | rejection at a pairing of 3 clocks, dB | 23.9 | 26.5 | 15.7 | path2_step |
 | the same with the step's gain set to 1, dB | 41.9 | 30.1 | 35.0 | path2_step |
 | sensor loop phase margin, worst of four inputs, deg | 74.1 | 72.6 | 81.8 | vtoi_loop |
+| coarse ring over full scale, MHz | 149.0 to 665.4 | not rerun | 180.8 to 744.2 | vco |
+| coarse ring at 20% overload, MHz | 703.2 | not rerun | 794.6 | vco |
+| fine rings, lowest and highest, MHz | 261.1, 531.9 | not rerun | 259.7, 564.8 | vco |
+| Kc / Kf | 1.053 | not rerun | 0.985 | vco |
 
 The step now settles within eight clocks at every corner (before, 8 to 12% of it came in over the
 following six clocks), and its centroid moved from 3.22, 3.51 and 3.50 clocks to the figures above.
