@@ -86,12 +86,16 @@ from each path2_step post log with `measure.rejection_db(response, gain, 3, 16/1
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| path-2 gain at the listed code | 1.007 | 1.001 | 1.025 (trim run, code 8) | path2, trim |
+| path-2 gain at the listed code | 1.007 | 1.001 | 1.025 | path2 (tt, slow), trim (fast) |
 | path-2 step, centroid after the launch, clocks | 3.07 | 3.40 | 3.21 | path2_step |
 | path-2 step, settled gain | 1.070 | 1.042 | 1.173 | path2_step |
 | rejection at a pairing of 3 clocks, dB | 23.9 | 26.5 | 15.7 | path2_step |
 | the same with the step's gain set to 1, dB | 41.9 | 30.1 | 35.0 | path2_step |
 | sensor loop phase margin, worst of four inputs, deg | 74.1 | 72.6 | 81.8 | vtoi_loop |
+| coarse ring over full scale, MHz | 149.0 to 665.4 | not rerun | 180.8 to 744.2 | vco |
+| coarse ring at 20% overload, MHz | 703.2 | not rerun | 794.6 | vco |
+| fine rings, lowest and highest, MHz | 261.1, 531.9 | not rerun | 259.7, 564.8 | vco |
+| Kc / Kf | 1.053 | not rerun | 0.985 | vco |
 
 The step now settles within eight clocks at every corner (before, 8 to 12% of it came in over the
 following six clocks), and its centroid moved from 3.22, 3.51 and 3.50 clocks to the figures above.
@@ -110,11 +114,14 @@ at 8). The centre current was raised so that the slow fine ring keeps three tap 
 21 ns window, so fast and slow now pull the centre current in opposite directions.
 
 The pair's own curvature was read in an exploration deck (one fine ring pair, ideal sources through
-1 kOhm, common mode 0.55 V, 5 fF on each tap): the small-signal gain at zero input over the secant
-across 280 mV differential. With the half-width sources and 24 fixed legs it was 1.014, 1.028 and
-1.024 at tt, slow and fast (1.016 and 1.025 at tt and fast before), and the V-to-I alone (DC sweep of
-the bias diode's current) gave 1.011, 1.022 and 1.011. With 37 fixed legs the V-to-I alone went to
-1.020 at fast, because the mirror output's drain moves further with the larger current swing.
+1 kOhm, common mode 0.55 V at tt, 5 fF on each tap, listed codes): the small-signal gain at zero input
+over the secant across 280 mV differential. It is 1.012, 1.034 and 1.026 at tt, slow and fast (1.016
+and 1.025 at tt and fast with the earlier cell and codes). The V-to-I alone (DC sweep of the bias
+diode's current) accounts for 1.1 to 2.2% of it, and grows with the number of mirror legs, because
+the mirror output's drain moves further with the larger current swing. In the same deck a 42.5 mV
+step at each input moves the count with a centroid of 2.49, 2.55 and 2.86 clocks (2.65 and 3.17 at
+tt and fast before), and each VCO draws 1.00, 0.84 and 1.23 mA (0.83 and 1.03 mA at tt and fast
+before), so the four VCOs take about 0.8 mW more at tt.
 
 ### DAC unit
 
