@@ -297,22 +297,29 @@ the project. Each case below names the run that now covers it. Figures are from 
      - The coarse ring stopped near 345 MHz at slow, so no trim code could bring path-2 gain to one.
      - high
      - The current cap is removed, because at slow its stacked reference ran out of headroom. The
-       searched codes are 21, 25 and 17 at tt, slow and fast. Overload is no longer clipped, and
-       the coarse ring passes 640 MHz at the top of full scale at tt and fast.
-     - ``trim`` and ``path2`` in CI at every corner. ``vco_range`` and ``vco_overload`` stay open.
+       sensor mirror has 39 fixed legs and 2 IBIAS sets the centre, and the path2 bench reads its
+       gain once path 2 has settled. The searched codes are 8 and 23 at tt and slow; at fast the
+       search ends at code 0 and code 1 is listed. Overload is not clipped, and the coarse ring passes
+       640 MHz at the top of full scale at tt and fast.
+     - ``trim`` and ``path2`` in CI at every corner (path2 1.001, 0.991 and 1.004). ``vco_range``,
+       ``vco_overload`` and ``trim_headroom`` at fast stay open.
    * - A6
      - The DAC left saturation at tt too (sat_margin_mv -2.5 at tt, -50 at slow).
      - medium
-     - Half-size sinks with the split gate lines keep 37.6 mV at 0.35 V at slow in the static bench.
-       In the converter the switch node drops to about 40 mV while the local drivers switch, so the
-       smallest margin over the run is about -90 mV at tt.
-     - ``dac_headroom`` (static) and ``converter`` (``sat_margin_mv``) in CI. Open.
+     - The flip-flop's Q and QB cross high, and the local inverters turned that into a low crossing
+       of the switch gates, so both switches were off for about 140 ps at each change and the sink
+       pulled its drain to 27 mV. Each switch pair is now driven by two cross-coupled NANDs on the
+       word lines, which keep one switch on through the overlap and through a late decision, the
+       gate dividers moved to k = 0.09 and the VCAS leg's rhigh to 3.0 um.
+     - ``converter`` in CI: 24.6 mV at slow, 16.5 mV at tt (-1.6 mV at fast, where the row does not
+       apply). The 30 mV aim stays open (``dac_headroom_aim``).
    * - A7
      - Power had 1% margin (11.87 mW at tt).
      - medium
      - The tap chain's short (see the design failures) cost about 1 mW in the VCOs. With it mended,
-       the converter took 10.48 mW at tt with the earlier VCO.
-     - ``converter`` at tt in CI with the present VCO. VCO power stays open (``vco_power``).
+       the converter took 10.48 mW at tt with the earlier VCO. The faster ring bias (2 IBIAS centre,
+       39 fixed legs) and the 10k REF dividers brought it back to 11.58 mW, 3.5% under the limit.
+     - ``converter`` at tt in CI (11.58 mW). VCO power stays open (``vco_power``).
    * - A8
      - The DAC's cascode gate was the IREF pin net and carried about 2% clock ripple.
      - low
