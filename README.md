@@ -34,40 +34,35 @@ the fine V-to-I follows), and their count is captured two clocks after that (pat
 ## Results
 
 Figures from the schematic (xschem leaf cells with estimated wire loads, SPICE levels above them),
-with the trim codes 18 (tt), 31 (slow) and 14 (fast). None comes from an extracted layout or from
-the model yet. Each figure names its run: CI is the sign-off run of revision 7c022f5 on a clean
-clone (`.ci/run`), and sim is `signoff sim signoff/adc.toml BENCH --corner C` of the same cells.
+with the trim codes 8 (tt), 23 (slow) and 1 (fast). None comes from an extracted layout or from the
+model yet. CI is the sign-off run of revision f4e1cb1 on a clean clone (`.ci/run` with an empty
+HOME), which ended SIGNOFF OPEN with every missed row in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| staircase_tt, staircase | at most 0.5 LSB | 0.39 (sim) | 2.23 (CI, open) | not measured (CI stopped the run at its time guard) | converter |
-| vco_range | 50 to 640 MHz | 128.4 to 654.5 (CI, open) | 53.0 to 541.2 (CI) | see below | vco |
-| path2_gain | 0.97 to 1.03 | 1.007 (CI) | 0.974 (CI) | 1.008 (CI) | path2 |
-| vtoi_stability | at least 45 deg | 71.2 (CI) | 69.3 (CI) | 78.6 (CI) | vtoi_loop |
-| startup | at most 100 ns | 23.0 (CI) | bench stopped (CI, open): the coarse ring at -FS runs near 53 MHz with code 31, under two periods in the 40 ns final window | 19.6 (CI) | startup |
-| dac_noise (85 C) | at most 80 uV | 68.8 (sim) | 77.0 (sim) | 61.6 (sim) | dac_noise |
-| dac_mismatch | sigma/mean at most 3% | 1.58% (sim, 30 samples) | | | dac_mismatch |
-| dac_headroom | at least 0 mV at slow | 14.1 (sim, present DAC) | 15.6 (sim, present DAC) | | converter |
-| power | at most 12 mW at tt | 10.50 (sim) | 7.76 (CI) | | converter |
-| path2_rejection (project) | at least 30 dB | 11.4 (CI, open) | 11.2 (CI, open) | 10.3 (CI, open) | path2_step |
-| trim_headroom (project) | code 2 to 29 | search 17, listed 18 | search 29 (gain 0.952 there), listed 31 | listed 14 | trim (CI), path2 |
+| staircase_tt, staircase | at most 0.5 LSB | 0.25 | 0.24 | 0.23 | converter |
+| vco_range | 50 to 640 MHz | 170.3 to 656.0 (open) | 88.2 to 539.4 | 198.4 to 698.7 (open) | vco |
+| path2_gain | 0.97 to 1.03 | 1.001 | 0.991 | 1.004 | path2 |
+| vtoi_stability | at least 45 deg | 73.9 | 72.3 | 81.3 | vtoi_loop |
+| startup | at most 100 ns | 18.0 | 25.9 | 14.4 | startup |
+| dac_noise (85 C) | at most 80 uV | 68.8 | 74.0 | 62.0 | dac_noise |
+| dac_mismatch | sigma/mean at most 3% | 1.52% (30 samples) | | | dac_mismatch |
+| dac_headroom | at least 0 mV at slow | 16.5 | 24.6 | -1.6 (row not at fast) | converter |
+| power | at most 12 mW at tt | 11.58 | 9.11 | 15.01 | converter |
+| path2_rejection (project) | at least 30 dB | 33.9 | 25.6 (open) | 32.2 | path2_step |
+| trim_headroom (project) | code 2 to 29 | 8 | 23 | 0 (open, listed 1) | trim |
 
-The VCO has changed since that run (faster PMOS bias line, 39 fixed legs, 2 IBIAS centre) and the
-codes are now 11, 28 and 8. Its path2, path2_step and vtoi_loop figures with those codes are in the
-VCO section below. The other rows have not been rerun with it.
-
-The converter run at tt also prints the bias settling time (11.4 ns, before the staircase starts at
-17.2 ns) and the residue range (0.336 to 0.727 V). The sign-off run of 7c022f5 took longer than 30
-minutes on eight cores, and its converter runs at tt and fast were stopped by their 20-minute time
-guard while the start-up bench ran twelve ngspice runs beside them, so those figures come from the
-sim run. The guards are now sized for a loaded run and the start-up bench runs two cases at a time.
-The converter at slow reads its first level above its second (14.0 against 12.1), which is the open
-staircase row. The sat_margin_mv figure is the smallest over the whole run. It was -92.1 mV at tt
-(sim) and -89.8 mV at slow (CI) before the DAC's switch drivers were changed (DAC unit, below). The
-converter runs with the present DAC, `signoff sim signoff/adc.toml converter --corner C` on the
-schematic, gave the dac_headroom figures above, a staircase error of 0.26 LSB at tt and 1.34 LSB at
-slow (first level 14.0 against 13.25), and 10.65 and 7.86 mW. Rows marked open stand in
-`signoff/pending` with their reasons.
+All figures are from that CI run. The sign-off step took 3124 s on eight cores while one transistor
+sine record ran beside it, over the 30-minute aim. The encoder pairs the coarse word with the fine
+word five clocks later, and the staircase window starts six clocks after each level (three pipeline
+clocks and three clocks of fine path). The converter at slow reads its four levels at 10.38, 13.38,
+16.00 and 18.13 codes, where the sign-off run of 592a99f read 14.0 for the first (a dead first level,
+see the design failures on the samplers' threshold). The residue stays within 0.359 to 0.680 V at
+slow. The slow path-2 step answers 3.59 clocks after the
+launch, which leaves 25.6 dB at a pairing of three clocks. At fast the trim search ends at code 0,
+whose gain is 0.980, and code 1 is listed. The coarse ring passes 640 MHz at the top of full scale
+at tt and fast, and an overload is not clipped. Rows marked open stand in `signoff/pending` with
+their reasons and attempts.
 
 ### VCO
 
@@ -80,9 +75,12 @@ a step in about two clocks instead of leaving a tail of several clocks (design f
 no current cap. Each tap is a small inverter on the ring node followed by a 3 um driver. VLOOP and
 ILOOP are 0 V and 0 A probes where the stability bench breaks the sensor loop.
 
-Figures from the schematic, `signoff sim signoff/adc.toml BENCH --corner C`, with the codes 11 (tt),
-28 (slow) and 8 (fast). The rejection at the encoder's coming pairing of three clocks is computed
-from each path2_step post log with `measure.rejection_db(response, gain, 3, 16/1280)`.
+The table below comes from `signoff sim signoff/adc.toml BENCH --corner C` on the schematic with
+the codes 11 (tt), 28 (slow) and 8 (fast), which were searched while the path2 bench still read its
+gain before path 2 had settled. The rejection at a pairing of three clocks was computed from each
+path2_step post log with `measure.rejection_db(response, gain, 3, 16/1280)`. The path2 bench now
+reads its second window 12 ns after the coarse step, the codes are 8, 23 and 1, and the CI figures
+with them are in Results (path2_rejection 33.9, 25.6 and 32.2 dB).
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -106,7 +104,7 @@ from 37 ns instead of 33 ns, the tt trim run at the same number of legs (37 fixe
 1.055 instead of 1.007, within 1.5% of the step's gain. At fast the same reading moves from 1.028 to
 1.083 (code 7), and the rest of the fast gap comes with the coarse ring near fs/2 (below). The
 listed codes set the bench's reading near one, as the path2 row asks, so the step's gain and the
-rejection stay off until the bench waits for path 2.
+rejection stayed off until the bench waited for path 2, which it now does.
 
 At fast the coarse rings of the path2 bench span 279 to 633 MHz with the 2 IBIAS centre, close to
 fs/2, and the bench's reading no longer falls with the code (1.038 at code 6, 1.028 at 7 and 1.025
@@ -260,9 +258,10 @@ held at the coarse code of the input. The supply and the IREF source ramp in 2 n
 the input held at +FS or -FS, which gives four cases. A ring counts as started once every period of
 its internal nodes r1 to r7 stays within 1% of its final frequency, and a bias line (IREF, IBC,
 IBF, vbn, VCAS, both CM nodes, and xa, ya, xb, yb of every VCO) once it stays within 1% of its value
-over the last 40 ns. The bench prints the latest of these times in the worst case, counted from
+over the last 40 ns (a ring's window grows to three of its slowest tap's last periods). The bench prints the latest of these times in the worst case, counted from
 the moment the supply reaches VDD, and fails if a ring stops or never runs. The figures below come
-from `signoff sim signoff/adc.toml startup --corner C` on the schematic.
+from `signoff sim signoff/adc.toml startup --corner C` on the schematic with the earlier VCO. The
+sign-off run of f4e1cb1 gives 18.0, 25.9 and 14.4 ns at tt, slow and fast with the present cells.
 
 | Case | tt | slow | fast |
 |---|---|---|---|
@@ -285,7 +284,8 @@ The slow converter run (`signoff sim signoff/adc.toml converter --corner slow`, 
 start-up devices gave codes that move from clock edge 16 (12.5 ns) on, where the earlier run held
 one code until 20 ns. Its post script stopped at the bias check, because the fine CM was within 1%
 only from 15.5 ns, after the staircase start at 14.1 ns (see the design failures). The converter
-bench now starts its staircase at edge 22 (17.2 ns).
+bench starts its staircase at edge 21 (16.4 ns), and the samplers' threshold REF, which held the
+first level dead at slow, is among the lines its bias check watches.
 
 ### Transistor sine record
 
