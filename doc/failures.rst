@@ -572,9 +572,10 @@ window opens 4 ns (five clocks) after the coarse step, while the fine count need
 settle, because the coarse ring, the word's launch, the residue and the fine ring are in series. A
 copy of the path2 deck at tt (code 18, before the bias change above) with the residue and the word
 saved reads 1.000 with the bench's windows, 1.055 with the second window from 37 ns and 1.062 from
-41 ns, against a step gain of 1.083. A faster VCO shrinks the error, and a later second window
-would remove it. The path2 deck is not changed here, so the trim codes still set the bench's
-reading to one.
+41 ns, against a step gain of 1.083. The path2 bench now opens its second window 12 ns after the
+step (41 to 64 ns) and reads each ring from the merged rising edges of its seven taps, so a ring
+with under two periods of a tap in a window is still read. With the codes searched that way the
+step's gain is 1.022, 0.980 and 1.026 at tt, slow and fast (sign-off run of f4e1cb1).
 
 Trim search ran the fast fine ring out of the path-2 window
 -----------------------------------------------------------
@@ -595,4 +596,5 @@ to 633 MHz with only 0.25 V differential on them, and its reading stopped follow
 at code 6, 1.028 at 7 and 1.025 at 8 (path2 and trim, fast). Slow needs that centre current to keep
 its low fine ring measurable, so a centre current that suits both corners must come with a ring
 whose frequency per unit of current varies less between them, or with a current cap that follows
-the trim code. Code 8 is listed for fast, where the reading is inside the row's limits.
+the trim code. With the settled window the fast search ends at code 0 (0.980, and 1.069 at code 4),
+so code 1 is listed and fast has no trim headroom below.
