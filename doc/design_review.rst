@@ -193,7 +193,8 @@ from path 2's gain under a toggling word (P3), and the row stands in the pending
      - high
      - The DAC's load is made independent of the data first, then the V-to-I faster, then p chosen as
        the integer that maximises the worst corner's rejection at each corner's code.
-     - ``path2_step`` and ``path2`` at tt, slow and fast. Open (pending ``path2_rejection``).
+     - ``path2_step`` and ``path2`` at tt, slow and fast. Met at tt and fast, open at slow (pending
+       ``path2_rejection``).
    * - P4
      - A centroid 0.35 clock from p with a step gain of 0.985 reads 29.95 dB.
      - medium
@@ -271,9 +272,11 @@ the project. Each case below names the run that now covers it. Figures are from 
        prints the difference of the fine counts over 14 clocks, its centroid and the leakage. The
        encoder pairs the coarse word with the fine word five clocks later (three clocks after the
        launch), reviewed as P1 to P10.
-     - ``path2_step`` at tt, slow and fast (sim): centroid 3.22, 3.51 and 3.50 clocks, step gain
-       1.083, 1.014 and 1.122, so 22.6, 28.0 and 18.8 dB with the pairing. Open (pending
-       ``path2_rejection``): the fine ring pair is compressive over the residue range and slow.
+     - ``path2_step`` in CI (f4e1cb1): centroid 3.16, 3.59 and 3.21 clocks, step gain 1.022, 0.980
+       and 1.026, so 33.9, 25.6 and 32.2 dB at tt, slow and fast. The ring's PMOS bias line lost its
+       slow tail (half-width sources fed at twice the current), and the path2 bench now reads its
+       gain once path 2 has settled, so the trim sets the step's gain near one. Slow stays open
+       (pending ``path2_rejection``): the sensor loop and bn leave it 3.6 clocks late.
    * - A3
      - The staircase window assumed a latency of 3.5 clocks where the step arrives 6.5 clocks after
        the input moves.
