@@ -301,6 +301,7 @@ show its spectrum's shape. The encoder is not co-simulated.
 | 22e4236, tap chain mended, earlier VCO (without its start-up devices) and cascoded DAC, code 23 | 49.8 dB | 51.2 dB | 38.7 dB | 38.7 dB | 6832 s |
 | 592a99f, split-gate DAC with local switch inverters, present VCO, code 18, words paired at two clocks | 42.7 dB | 42.7 dB | 47.6 dB | 48.0 dB | 5642 s |
 | the same run, words paired at five clocks (the encoder's present pairing, applied by the post script) | 43.6 dB | 43.9 dB | 47.6 dB | 48.0 dB | same run |
+| cells and tt code of f4e1cb1 (latched DAC switch drivers, present VCO, code 8, words paired at five clocks) | 59.9 dB | 60.8 dB | 39.8 dB | 42.4 dB | 6143 s |
 
 The first record missed the 55 dB aim by far. Its coarse word had a flat noise floor instead of a
 first-order shaped one, which led to the shorted tap chain of the design failures. With the chain
@@ -319,6 +320,15 @@ still changes with the data in the converter, although the dac_load bench reads 
 unit changing side. The local switch inverters leave both switches of a unit off for a moment at
 each change (DAC unit, below). The pairing moved from two to five clocks after this run, and its
 words were posted both ways.
+
+The record with the present cells gives 59.9 dB SNDR and 60.8 dB SFDR for the sum (third harmonic
+-60.8 dBc), above the 55 dB aim, while the coarse word alone gives 39.8 dB and the fine word 22.4 dB
+against its own small fundamental. It ran in a merge of the same cells before f4e1cb1 was committed
+(its cells.spice, quantizer and tt code equal those of the sign-off run). The same fit of the
+per-clock residue now leaves a third harmonic of 0.28 mV, where 592a99f left 2.3 mV, so the latched
+switch drivers removed most of the data-dependent load. The coarse word is worse than in the record
+of 592a99f (39.8 against 47.6 dB) because the faster VCO bias and the codes changed its gain and
+curvature, which path 2 now cancels.
 
 ### Crossed corners
 
