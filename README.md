@@ -327,8 +327,8 @@ against its own small fundamental. It ran in a merge of the same cells before f4
 (its cells.spice, quantizer and tt code equal those of the sign-off run). The same fit of the
 per-clock residue now leaves a third harmonic of 0.28 mV, where 592a99f left 2.3 mV, so the latched
 switch drivers removed most of the data-dependent load. The coarse word is worse than in the record
-of 592a99f (39.8 against 47.6 dB) because the faster VCO bias and the codes changed its gain and
-curvature, which path 2 now cancels.
+of 592a99f (39.8 against 47.6 dB). The VCO and its code changed between the two records, and the
+cause of the coarse word's loss was not examined; path 2 cancels it in the sum.
 
 ### Crossed corners
 
