@@ -346,7 +346,7 @@ documents after it); the vco range is from the earlier VCO (592a99f).
 | sf, 1.2 V, 27 C | 74.2 deg | 69.2 uV | 34.7 dB (1.003, 3.23 clocks) | not run |
 | fs, 1.2 V, 27 C | 73.7 deg | 68.7 uV | 29.5 dB (1.038, 3.08 clocks) | not run |
 | ss with res and cap at bcs, 1.08 V, -20 C | 76.7 deg | 63.6 uV | 25.4 dB (1.044, 3.49 clocks) | not run |
-| ff with res and cap at wcs, 1.32 V, 85 C | 75.2 deg | 76.1 uV | FPW_P2S | not run |
+| ff with res and cap at wcs, 1.32 V, 85 C | 75.2 deg | 76.1 uV | 29.6 dB (0.977, 3.20 clocks) | not run |
 
 The sensor loop and the DAC noise hold at every crossing. Path 2 does not: with the code of its
 transistor corner each crossing keeps a gain error of up to 10% (temperature and supply move the
