@@ -335,25 +335,27 @@ cause of the coarse word's loss was not examined; path 2 cancels it in the sum.
 The crossings that the specification's ranges allow are in `signoff/records/adc_crossed.toml`, each
 with the trim code of its transistor corner, and `make crossed` runs the shortest bench of each
 block there. Figures from `signoff sim signoff/records/adc_crossed.toml BENCH --corner C`, schematic.
-The first three columns are from the present cells (revision f4e1cb1 and the commits on its
+All columns but the last are from the present cells (revision f4e1cb1 and the commits on its
 documents after it); the vco range is from the earlier VCO (592a99f).
 
-| Crossing | vtoi_loop margin | dac_noise (85 C) | path2_step rejection (gain, centroid) | vco range, earlier VCO |
-|---|---|---|---|---|
-| ss, 1.08 V, 85 C | 75.7 deg | 74.0 uV | 17.7 dB (0.905, 4.08 clocks) | 125.4 to 571.5 MHz |
-| ff, 1.08 V, 85 C | 82.1 deg | 61.4 uV | 24.0 dB (0.959, 3.52 clocks) | 196.9 to 737.8 MHz (over 640) |
-| ff, 1.32 V, -20 C | 74.5 deg | 62.0 uV | 20.2 dB (1.099, 2.65 clocks) | not run |
-| sf, 1.2 V, 27 C | 74.2 deg | 69.2 uV | 34.7 dB (1.003, 3.23 clocks) | not run |
-| fs, 1.2 V, 27 C | 73.7 deg | 68.7 uV | 29.5 dB (1.038, 3.08 clocks) | not run |
-| ss with res and cap at bcs, 1.08 V, -20 C | 76.7 deg | 63.6 uV | 25.4 dB (1.044, 3.49 clocks) | not run |
-| ff with res and cap at wcs, 1.32 V, 85 C | 75.2 deg | 76.1 uV | 29.6 dB (0.977, 3.20 clocks) | not run |
+| Crossing | vtoi_loop margin | dac_noise (85 C) | path2_step rejection (gain, centroid) | startup | vco range, earlier VCO |
+|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 75.7 deg | 74.0 uV | 17.7 dB (0.905, 4.08 clocks) | 20.7 ns | 125.4 to 571.5 MHz |
+| ff, 1.08 V, 85 C | 82.1 deg | 61.4 uV | 24.0 dB (0.959, 3.52 clocks) | 15.5 ns | 196.9 to 737.8 MHz (over 640) |
+| ff, 1.32 V, -20 C | 74.5 deg | 62.0 uV | 20.2 dB (1.099, 2.65 clocks) | 16.6 ns | not run |
+| sf, 1.2 V, 27 C | 74.2 deg | 69.2 uV | 34.7 dB (1.003, 3.23 clocks) | 18.6 ns | not run |
+| fs, 1.2 V, 27 C | 73.7 deg | 68.7 uV | 29.5 dB (1.038, 3.08 clocks) | 16.9 ns | not run |
+| ss with res and cap at bcs, 1.08 V, -20 C | 76.7 deg | 63.6 uV | 25.4 dB (1.044, 3.49 clocks) | 40.7 ns | not run |
+| ff with res and cap at wcs, 1.32 V, 85 C | 75.2 deg | 76.1 uV | 29.6 dB (0.977, 3.20 clocks) | not finished | not run |
 
 The sensor loop and the DAC noise hold at every crossing. Path 2 does not: with the code of its
 transistor corner each crossing keeps a gain error of up to 10% (temperature and supply move the
 ring gain that the code was set for), and path 2's delay spreads from 2.65 clocks at ff and -20 C
 to 4.08 clocks at ss and 85 C, so a single pairing of three clocks leaves 17.7 to 34.7 dB. The
 dac_headroom post script knows the residue floors of the three locked corners only, so it stops at
-the crossings, and startup and the vco bench at the other five crossings were not run. The chain
+the crossings, the start-up run at ff with passives at wcs had not finished when this was written,
+and the vco bench at the other five crossings was not run. Start-up holds at the six crossings that
+finished (15.5 to 40.7 ns). The chain
 sweep (`make chain`) covers the flip-flops at ss and 85 C, ff and -20 C, ff at 1.08 V and 85 C, sf
 and fs with the earlier cells.
 
