@@ -73,10 +73,12 @@ dac_load: all
 
 mismatch: all
 	@mkdir -p $(RECORDS)
-	for corner in tt slow fast; do \
+	pids=; for corner in tt slow fast; do \
 	  rm -rf $(RECORDS)/mismatch_$$corner; \
-	  signoff sim signoff/adc.toml path2 --corner $$corner --samples 5 --out $(RECORDS)/mismatch_$$corner || exit 1; \
-	done
+	  signoff sim signoff/adc.toml path2 --corner $$corner --samples 5 --out $(RECORDS)/mismatch_$$corner \
+	    > $(RECORDS)/mismatch_$$corner.txt 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	tail -n 4 $(RECORDS)/mismatch_*.txt; exit $$status
 
 # shortest bench of each block at the crossed corners, four runs at a time
 CROSSED_CORNERS := slow_hot fast_low_hot fast_cold sf fs slow_passives_best fast_passives_worst

@@ -58,7 +58,7 @@ option numdgt=7
 
 * unit 0 is a P unit on its C-side cascode, unit 7 an N unit on its B-side cascode
 save v(RESP) v(xdac.ns0) v(xdac.nxc0) v(xdac.ns7) v(xdac.nxb7) @n.xdac.xmsink0.nsg13_lv_nmos[vdss] @n.xdac.xmcasc0.nsg13_lv_nmos[vdss] @n.xdac.xmsink7.nsg13_lv_nmos[vdss] @n.xdac.xmcasb7.nsg13_lv_nmos[vdss]
-dc vinp 0.5 1.1 0.002
+dc vinp 0.5 1.3 0.002
 wrdata dac_headroom.txt v(RESP) v(xdac.ns0) v(xdac.nxc0) v(xdac.ns7) v(xdac.nxb7) @n.xdac.xmsink0.nsg13_lv_nmos[vdss] @n.xdac.xmcasc0.nsg13_lv_nmos[vdss] @n.xdac.xmsink7.nsg13_lv_nmos[vdss] @n.xdac.xmcasb7.nsg13_lv_nmos[vdss]
 
 * Capacitance of each residue node, both near 0.55 V: RESP with all fourteen cascodes on, RESN

@@ -10,6 +10,18 @@ import measure
 FLOORS = {"tt": 0.38, "slow": 0.35, "fast": 0.40}
 CHECK = 0.39
 
+# a crossed corner takes the floor of its transistor corner, as it takes that corner's trim code
+PROCESS_FLOORS = {"tt": "tt", "sf": "tt", "fs": "tt", "ss": "slow", "ff": "fast"}
+
+
+def residue_floor(corner, process):
+    """Floor of a locked corner by name, else of the corner whose transistors it shares."""
+    if corner in FLOORS:
+        return FLOORS[corner]
+    if process in PROCESS_FLOORS:
+        return FLOORS[PROCESS_FLOORS[process]]
+    raise measure.MeasureError(f"no residue floor for corner '{corner}' (process '{process}')")
+
 
 def margins_at(residue, margins, level):
     """Each margin interpolated at one residue voltage; the sweep must cover it."""
@@ -21,18 +33,16 @@ def margins_at(residue, margins, level):
 
 
 def main(folder, vdd):
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in FLOORS:
-        raise measure.MeasureError(f"no residue floor for corner '{corner}'")
+    floor = residue_floor(os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_PROCESS", ""))
     table = measure.read_wrdata(os.path.join(folder, "dac_headroom.txt"))
     residue = measure.column(table, "v(resp)")
     margins = []
     for sink, cascode, source, side in ((0, 0, "nxc0", "xmcasc0"), (7, 7, "nxb7", "xmcasb7")):
         margins.append(measure.column(table, f"v(xdac.ns{sink})") - measure.column(table, f"@n.xdac.xmsink{sink}.nsg13_lv_nmos[vdss]"))
         margins.append(residue - measure.column(table, f"v(xdac.{source})") - measure.column(table, f"@n.xdac.{side}.nsg13_lv_nmos[vdss]"))
-    at_floor = margins_at(residue, margins, FLOORS[corner])
+    at_floor = margins_at(residue, margins, floor)
     at_check = margins_at(residue, margins, CHECK)
-    print(f"residue_floor_v = {FLOORS[corner]:.3f}")
+    print(f"residue_floor_v = {floor:.3f}")
     print(f"sink_margin_mv = {min(at_floor[0], at_floor[2]) * 1e3:.2f}")
     print(f"cascode_margin_mv = {min(at_floor[1], at_floor[3]) * 1e3:.2f}")
     print(f"headroom_margin_mv = {min(at_floor) * 1e3:.2f}")

@@ -167,9 +167,20 @@ def test_headroom_post_needs_a_known_corner(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_CORNER", "hot")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "xx")
     with pytest.raises(SystemExit) as stop:
         measure.run_post(dac_headroom_post.main, "dac_headroom_post")
     assert "no residue floor" in str(stop.value)
+
+
+def test_headroom_floor_of_a_crossing_follows_its_transistors():
+    assert dac_headroom_post.residue_floor("slow", "ss") == pytest.approx(0.35)
+    assert dac_headroom_post.residue_floor("fast", "ff") == pytest.approx(0.40)
+    assert dac_headroom_post.residue_floor("slow_hot", "ss") == pytest.approx(0.35)
+    assert dac_headroom_post.residue_floor("fast_cold", "ff") == pytest.approx(0.40)
+    assert dac_headroom_post.residue_floor("sf", "sf") == pytest.approx(0.38)
+    with pytest.raises(measure.MeasureError):
+        dac_headroom_post.residue_floor("hot", "")
 
 
 import dac_ramp_post  # noqa: E402

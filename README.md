@@ -209,6 +209,25 @@ Neither bench has been rerun with the present unit. The converter has (below). I
 probes copy the 42 um sink and take each cascode's gate from its own line (vcasp or vcasn). Rows
 that miss their aim stand in `signoff/pending`.
 
+### Path 2 with mismatch
+
+`make mismatch` runs the path2 bench with the listed trim code at each corner, once without mismatch
+and with five fixed seeds (`signoff sim signoff/adc.toml path2 --corner C --samples 5`, schematic,
+about 1400 s for the three corners side by side). The kit's mismatch applies to every device in the
+bench, so the draws move the VCOs' gains as well as the DAC units.
+
+| Corner | Code | No mismatch | Seeds 1 to 5 | Sigma |
+|---|---|---|---|---|
+| tt | 8 | 1.001 | 0.994, 1.013, 1.002, 0.977, 1.001 | 0.013 |
+| slow | 23 | 0.991 | 0.977, 1.004, 1.023, 0.963, 0.987 | 0.024 |
+| fast | 1 | 1.004 | 1.001, 0.996, 1.005, 0.977, 1.003 | 0.011 |
+
+Seventeen of the eighteen runs hold path-2 gain within 3%. Seed 4 at slow reads 0.963. Each ring's
+count at either level spreads with a sigma of 0.13 to 0.31 counts around 3.1 to 3.5, and the slow
+corner's gain spreads about twice as far as the others'. Which devices' mismatch sets the gain's
+spread was not separated. A part trimmed on its own would take seed 4 back with a
+few codes, but the listed code alone does not hold it (`mismatch_record` in `signoff/pending`).
+
 ### Tap chains
 
 The flip-flops, XORs and clock driver of both quantizers are characterised apart from the
