@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist rtl test staircase signoff check sine dac_load mismatch chain crossed clean
+.PHONY: all netlist rtl layout test staircase signoff check sine dac_load mismatch chain crossed clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -20,6 +20,22 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 	@! grep -qiE 'symbol not found|unresolved|\?[0-9]' $@ build/xschem/$*.log || { echo "netlist of $* is incomplete"; exit 1; }
+
+# drawn dac_array: Magic writes the GDS, then the resistors get the implant marks that Magic leaves out
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.tcl layout/resistor_marks.py
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl < /dev/null > build/layout.log 2>&1
+	@test -f $@ || { echo "magic wrote no $@, see build/layout.log"; exit 1; }
+	$(PYTHON_EXE) layout/resistor_marks.py $@
+
+# picture of the drawn array for the documents, committed
+doc/dac_array_layout.png: build/layout/dac_array.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 rtl: build/encoder.vvp
 

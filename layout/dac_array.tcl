@@ -1,0 +1,427 @@
+# dac_array: the kit's device generators in rows, wired over channels of metal3 stubs and metal4 tracks
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set build $root/build/layout
+file mkdir $build
+cd $build
+
+# The generators reuse any cell of the same name found on disk, so cells of an
+# earlier run are removed first.
+foreach stale [glob -nocomplain *.mag *.gds] {file delete $stale}
+units microns
+drc off
+load dac_array -silent
+cellname delete dac_array
+load dac_array -silent
+
+# geometry helpers, all values in um on the 5 nm grid
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 and via2 on one spot, for a pin that starts on metal1
+# metal2 pads are drawn 0.5 um tall for the minimum area (M2.d)
+proc via12 {x y} {
+    square metal1 $x $y 0.15
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    square via1 $x $y 0.1
+    square via2 $x $y 0.1
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    square via2 $x $y 0.1
+}
+
+proc place {generator name cx cy args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$args
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [grid [expr {$cx - ($x1 - $x0) / 2.0}]]um [grid [expr {$cy - ($y1 - $y0) / 2.0}]]um
+    select clear
+}
+
+# Every device is a slot in a row. A slot returns its width, its height above the
+# row's base line and its pins, each a net with a point on metal2 where a metal3
+# stub starts. The row's ptap strip lies under the base line.
+
+set pins {}
+proc pin {net x y} {
+    global pins
+    lappend pins [list $net [grid $x] [grid $y]]
+}
+
+proc mos_size {l nf w} {
+    set pitch [expr {$l + 0.38}]
+    return [list [expr {$nf * $pitch + 2.5}] [expr {double($w) / $nf + 1.6}]]
+}
+
+# MOS with its drains strapped above the gates, sources below, gates on metal1
+proc mos {x base type name w l nf drain gate source} {
+    set pitch [expr {$l + 0.38}]
+    set finger [expr {double($w) / $nf}]
+    set cx [expr {$x + ($nf * $pitch + 2.5) / 2.0}]
+    set cy [expr {$base + 0.8 + $finger / 2.0}]
+    place sg13_lv_${type}mos $name $cx $cy w $finger l $l nf $nf guard 0 viagate 0 topc 1 botc 1
+    set first [expr {$cx - $nf * $pitch / 2.0}]
+    set last [expr {$cx + $nf * $pitch / 2.0}]
+    set top [expr {$cy + $finger / 2.0}]
+    set bottom [expr {$cy - $finger / 2.0}]
+
+    # gates
+    set gy [expr {$top + 0.22}]
+    set gx [expr {$first - 0.75}]
+    rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.105}] [expr {$last - $pitch / 2.0 + 0.1}] [expr {$gy + 0.105}]
+    via12 $gx $gy
+    pin $gate $gx $gy
+
+    # The lower gate contacts are strapped too, so that none is a metal1 island under the minimum area.
+    rect metal1 [expr {$first + $pitch / 2.0 - 0.2}] [expr {$bottom - 0.4}] [expr {$last - $pitch / 2.0 + 0.2}] [expr {$bottom - 0.115}]
+
+    # drains up, sources down
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$first + $k * $pitch}]
+        if {$k % 2 == 0} {
+            rect metal2 [expr {$sx - 0.1}] $cy [expr {$sx + 0.1}] [expr {$top + 0.8}]
+        } else {
+            rect metal2 [expr {$sx - 0.1}] [expr {$bottom - 0.8}] [expr {$sx + 0.1}] $cy
+        }
+    }
+    set lastdrain [expr {$first + 2 * ($nf / 2) * $pitch}]
+    rect metal2 [expr {$first - 0.1}] [expr {$top + 0.5}] [expr {$lastdrain + 0.1}] [expr {$top + 0.8}]
+    via2 $first [expr {$top + 0.65}]
+    pin $drain $first [expr {$top + 0.65}]
+    set sx [expr {$last + 0.75}]
+    rect metal2 [expr {$first + $pitch - 0.1}] [expr {$bottom - 0.8}] [expr {$sx + 0.15}] [expr {$bottom - 0.5}]
+    via2 $sx [expr {$bottom - 0.65}]
+    pin $source $sx [expr {$bottom - 0.65}]
+}
+
+proc res_size {w l} {
+    return [list [expr {$w + 3.2}] [expr {$l + 1.9}]]
+}
+
+# poly resistor standing upright, the lower end brought out to the right
+proc res {x base model name w l plus minus} {
+    set cx [expr {$x + 1.0 + $w / 2.0}]
+    set cy [expr {$base + 0.9 + 0.28 + $l / 2.0}]
+    place $model $name $cx $cy w $w l $l guard 0 bar 0
+    set ty [expr {$cy + $l / 2.0 + 0.28}]
+    set by [expr {$cy - $l / 2.0 - 0.28}]
+    via2 $cx $ty
+    pin $plus $cx $ty
+    set bx [expr {$cx + $w / 2.0 + 0.8}]
+    rect metal2 $cx [expr {$by - 0.15}] [expr {$bx + 0.15}] [expr {$by + 0.15}]
+    via2 $bx $by
+    pin $minus $bx $by
+}
+
+proc cap_size {side} {
+    return [list [expr {$side + 6.6}] [expr {$side + 2.4}]]
+}
+
+# MIM capacitor, bottom plate out to the left on metal5, top plate out to the right on TopMetal1
+proc cap {x base name side top bottom} {
+    set half [expr {$side / 2.0 + 0.6}]
+    set cx [expr {$x + 2.0 + $half}]
+    set cy [expr {$base + 1.0 + $half}]
+    place cap_cmim $name $cx $cy w $side l $side
+
+    set bx [expr {$cx - $half - 1.0}]
+    rect metal5 [expr {$bx - 0.3}] [expr {$cy - 0.5}] [expr {$cx - $half + 0.1}] [expr {$cy + 0.5}]
+    foreach layer {via4 via3 via2} {square $layer $bx $cy 0.1}
+    foreach layer {metal4 metal3 metal2} {rect $layer [expr {$bx - 0.15}] [expr {$cy - 0.25}] [expr {$bx + 0.15}] [expr {$cy + 0.25}]}
+    pin $bottom $bx $cy
+
+    set tx [expr {$cx + $half + 1.6}]
+    rect metal6 $cx [expr {$cy - 1.0}] [expr {$tx + 1.0}] [expr {$cy + 1.0}]
+    square via5 $tx $cy 0.31
+    foreach layer {via4 via3 via2} {square $layer $tx $cy 0.1}
+    foreach layer {metal4 metal3 metal2} {rect $layer [expr {$tx - 0.15}] [expr {$cy - 0.25}] [expr {$tx + 0.15}] [expr {$cy + 0.25}]}
+    pin $top $tx $cy
+}
+
+# well tap column for a group of PMOS
+proc ntap_size {height} {
+    return [list 2.6 [expr {$height + 1.6}]]
+}
+
+proc ntap {x base height} {
+    set cx [expr {$x + 1.3}]
+    set y0 [expr {$base + 0.8}]
+    set y1 [expr {$base + 0.8 + $height}]
+    rect ntapdiff [expr {$cx - 0.5}] $y0 [expr {$cx + 0.5}] $y1
+    rect metal1 [expr {$cx - 0.13}] [expr {$y0 + 0.1}] [expr {$cx + 0.13}] [expr {$y1 + 0.5}]
+    rect ntapc [expr {$cx - 0.08}] [expr {$y0 + 0.15}] [expr {$cx + 0.08}] [expr {$y1 - 0.15}]
+    via12 $cx [expr {$y1 + 0.4}]
+    pin VDD $cx [expr {$y1 + 0.4}]
+}
+
+# Slots are given as lists:
+#   n|p name W L NF drain gate source
+#   rppd|rhigh name W L plus minus
+#   cap name side top bottom
+#   ntap height
+#   gap width
+proc slot_size {slot} {
+    switch [lindex $slot 0] {
+        n - p {return [mos_size [lindex $slot 3] [lindex $slot 4] [lindex $slot 2]]}
+        rppd - rhigh {return [res_size [lindex $slot 2] [lindex $slot 3]]}
+        cap {return [cap_size [lindex $slot 2]]}
+        ntap {return [ntap_size [lindex $slot 1]]}
+        gap {return [list [lindex $slot 1] 0]}
+    }
+}
+
+proc draw_slot {slot x base} {
+    set args [lrange $slot 1 end]
+    switch [lindex $slot 0] {
+        n {mos $x $base n {*}$args}
+        p {mos $x $base p {*}$args}
+        rppd {res $x $base rppd {*}$args}
+        rhigh {res $x $base rhigh {*}$args}
+        cap {cap $x $base {*}$args}
+        ntap {ntap $x $base {*}$args}
+    }
+}
+
+# rows
+
+set rows {}
+proc dummy_sink {name} {
+    return [list n $name 42 1 5 VSS VSS VSS]
+}
+
+# unit i sits beside master element k; the two sink columns alternate by row
+proc unit_row {i k} {
+    global rows
+    set master_sink [list n MMSINK$k 40 1 5 nms vbn VSS]
+    set unit_sink [list n MSINK$i 42 1 5 ns$i vbn VSS]
+    if {$i % 2 == 0} {
+        set sinks [list $master_sink $unit_sink]
+    } else {
+        set sinks [list $unit_sink $master_sink]
+    }
+    if {$i < 7} {
+        set casc [list RESP vcasp]
+        set casb [list RESN vcasn]
+    } else {
+        set casc [list RESN vcasn]
+        set casb [list RESP vcasp]
+    }
+    set row [concat $sinks [list \
+        [list n MKAC$i 4 2 1 nxc$i vbn VSS] \
+        [list n MSWC$i 4 0.13 1 nxc$i gc$i ns$i] \
+        [list n MCASC$i 6 0.13 2 [lindex $casc 0] [lindex $casc 1] nxc$i] \
+        [list n MCASB$i 6 0.13 2 [lindex $casb 0] [lindex $casb 1] nxb$i] \
+        [list n MSWB$i 4 0.13 1 nxb$i gb$i ns$i] \
+        [list n MKAB$i 4 2 1 nxb$i vbn VSS] \
+        [list n MDNC$i 2 0.13 1 gc$i CB$i ndc$i] \
+        [list n MDMC$i 2 0.13 1 ndc$i gb$i VSS] \
+        [list n MDMB$i 2 0.13 1 ndb$i gc$i VSS] \
+        [list n MDNB$i 2 0.13 1 gb$i C$i ndb$i] \
+        [list gap 1.5] \
+        [list p MDPC$i 2 0.13 1 gc$i CB$i VDD] \
+        [list p MDQC$i 2 0.13 1 gc$i gb$i VDD] \
+        [list p MDQB$i 2 0.13 1 gb$i gc$i VDD] \
+        [list p MDPB$i 2 0.13 1 gb$i C$i VDD] \
+        [list ntap 2] \
+        [list gap 1.5] \
+        [list n MMCAS$k 6 0.13 2 vbn IREF nms]]]
+    lappend rows $row
+}
+
+proc leg_row {copy k} {
+    global rows
+    set master_sink [list n MMSINK$k 40 1 5 nms vbn VSS]
+    set row [list \
+        $master_sink \
+        [list n MIBCSINK$copy 42 1 5 ibcs vbn VSS] \
+        [list n MIBCSW$copy 4 0.13 1 ibcx VDD ibcs] \
+        [list n MIBCCAS$copy 6 0.13 2 IBC vcas ibcx] \
+        [list n MIBFSINK$copy 42 1 5 ibfs vbn VSS] \
+        [list n MIBFSW$copy 4 0.13 1 ibfx VDD ibfs] \
+        [list n MIBFCAS$copy 6 0.13 2 IBF vcas ibfx] \
+        [list n MMCAS$k 6 0.13 2 vbn IREF nms]]
+    lappend rows $row
+}
+
+# bias leg for VCAS
+lappend rows [list \
+    [list n MVSINK 36 1 5 nvs vbn VSS] \
+    [list n MVCAS 6 0.13 2 vbp IREF nvs] \
+    [list n MVDIO 0.8 0.2 1 vdio vdio VSS] \
+    [list n MVBOOST 2 0.13 1 VDD IREF vcas] \
+    [list gap 1.5] \
+    [list p MVPD 16 2 2 vbp vbp VDD] \
+    [list p MVPO 16 2 2 vcas vbp VDD] \
+    [list ntap 8]]
+
+# resistors, the subtractor pair between dummies
+lappend rows [list \
+    [list rppd RDUM0 4 15.16 VSS VSS] \
+    [list rppd RINP 4 15.16 INP RESP] \
+    [list rppd RINN 4 15.16 INN RESN] \
+    [list rppd RDUM1 4 15.16 VSS VSS] \
+    [list rppd RBIAS 4 14 IREF vbn] \
+    [list rppd RVCAS 1 5.5 vcas vrh] \
+    [list rhigh RVH 1 3.0 vrh vdio] \
+    [list rppd RXP 0.5 27.3 RESN rxp] \
+    [list rhigh RHP 0.5 5.3 rxp vcasp] \
+    [list rppd RVP 0.5 5.55 vcas vcasp] \
+    [list rppd RXN 0.5 27.3 RESP rxn] \
+    [list rhigh RHN 0.5 5.3 rxn vcasn] \
+    [list rppd RVN 0.5 5.55 vcas vcasn]]
+
+lappend rows [list \
+    [list cap CVDEC 8 vcas VSS] \
+    [list cap CDP 5.66 vcasp VSS] \
+    [list cap CDN 5.66 vcasn VSS]]
+
+# sink array: dummy row, legs, fourteen units, legs, dummy row
+lappend rows [list [dummy_sink MDUM0] [dummy_sink MDUM1]]
+leg_row 0 0
+for {set i 0} {$i < 14} {incr i} {
+    unit_row $i [expr {$i + 1}]
+}
+leg_row 1 15
+lappend rows [list [dummy_sink MDUM2] [dummy_sink MDUM3]]
+
+# place the rows, each over its ptap strip and under its channel
+
+set left 0.0
+set base 2.0
+set channels {}
+set right_edge 0.0
+foreach row $rows {
+    set pins {}
+    set x [expr {$left + 1.5}]
+    set height 0.0
+    set wells {}
+    set well_start {}
+    foreach slot $row {
+        lassign [slot_size $slot] width tall
+        set kind [lindex $slot 0]
+        if {$kind in {p ntap}} {
+            if {$well_start eq {}} {set well_start $x}
+        } elseif {$well_start ne {}} {
+            lappend wells [list $well_start $x]
+            set well_start {}
+        }
+        draw_slot $slot $x $base
+        set x [expr {$x + $width}]
+        set height [expr {max($height, $tall)}]
+    }
+    if {$well_start ne {}} {lappend wells [list $well_start $x]}
+    set right [expr {$x + 0.5}]
+    set right_edge [expr {max($right_edge, $right)}]
+
+    # nwell over each PMOS group with its tap
+    foreach well $wells {
+        lassign $well x0 x1
+        rect nwell [expr {$x0 + 0.3}] [expr {$base + 0.2}] [expr {$x1 - 0.3}] [expr {$base + $height - 0.3}]
+    }
+
+    # substrate strip
+    rect ptapdiff $left [expr {$base - 1.3}] $right [expr {$base - 0.5}]
+    rect metal1 [expr {$left + 0.1}] [expr {$base - 1.03}] [expr {$right - 0.1}] [expr {$base - 0.77}]
+    rect ptapc [expr {$left + 0.2}] [expr {$base - 0.98}] [expr {$right - 0.2}] [expr {$base - 0.82}]
+    via12 [expr {$left + 0.75}] [expr {$base - 0.9}]
+    pin VSS [expr {$left + 0.75}] [expr {$base - 0.9}]
+
+    # one metal4 track for each net, metal3 stubs up from the pins
+    set nets [lsort -unique [lmap p $pins {lindex $p 0}]]
+    set tracks [dict create]
+    set y [expr {$base + $height + 0.8}]
+    foreach net $nets {
+        dict set tracks $net [list $y 1e9 -1e9]
+        set y [expr {$y + 0.6}]
+    }
+    foreach p $pins {
+        lassign $p net px py
+        lassign [dict get $tracks $net] ty lo hi
+        rect metal3 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$ty + 0.15}]
+        square via3 $px $ty 0.1
+        dict set tracks $net [list $ty [expr {min($lo, $px)}] [expr {max($hi, $px)}]]
+    }
+    lappend channels $tracks
+    set base [expr {$y + 2.0}]
+}
+set top_edge [expr {$base - 2.0}]
+
+# Nets met in more than one row run on metal3 spines right of the rows.
+
+set rows_of [dict create]
+foreach tracks $channels {
+    foreach net [dict keys $tracks] {dict lappend rows_of $net 1}
+}
+set spines [dict create]
+set x [expr {$right_edge + 2.0}]
+foreach net [lsort [dict keys $rows_of]] {
+    if {[llength [dict get $rows_of $net]] > 1} {
+        set width [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
+        set x [expr {$x + $width / 2.0}]
+        dict set spines $net [list $x $width 1e9 -1e9]
+        set x [expr {$x + $width / 2.0 + 0.7}]
+    }
+}
+foreach tracks $channels {
+    dict for {net track} $tracks {
+        lassign $track ty lo hi
+        if {[dict exists $spines $net]} {
+            lassign [dict get $spines $net] sx width ylo yhi
+            set hi $sx
+            square via3 $sx $ty 0.1
+            dict set spines $net [list $sx $width [expr {min($ylo, $ty)}] [expr {max($yhi, $ty)}]]
+        }
+        rect metal4 [expr {$lo - 0.15}] [expr {$ty - 0.15}] [expr {max($hi + 0.15, $lo + 0.35)}] [expr {$ty + 0.15}]
+    }
+}
+dict for {net spine} $spines {
+    lassign $spine sx width ylo yhi
+    rect metal3 [expr {$sx - $width / 2.0}] [expr {$ylo - 0.15}] [expr {$sx + $width / 2.0}] [expr {$yhi + 0.15}]
+}
+
+# ports in the schematic's order, on a spine or else on the net's track
+
+set ports {VDD VSS INP INN RESP RESN IREF}
+for {set i 0} {$i < 14} {incr i} {lappend ports C$i}
+for {set i 0} {$i < 14} {incr i} {lappend ports CB$i}
+lappend ports IBC IBF
+set index 1
+foreach net $ports {
+    if {[dict exists $spines $net]} {
+        lassign [dict get $spines $net] sx width ylo yhi
+        box values [grid [expr {$sx - 0.1}]]um [grid $yhi]um [grid [expr {$sx + 0.1}]]um [grid $yhi]um
+        label $net c metal3
+    } else {
+        foreach tracks $channels {
+            if {[dict exists $tracks $net]} {
+                lassign [dict get $tracks $net] ty lo hi
+                box values [grid $lo]um [grid $ty]um [grid $lo]um [grid $ty]um
+                label $net c metal4
+                break
+            }
+        }
+    }
+    port make $index
+    incr index
+}
+
+select top cell
+puts "dac_array: [box values] um"
+writeall force
+save dac_array
+gds write dac_array.gds
+quit -noprompt
