@@ -220,13 +220,14 @@ proc unit_row {i k} {
         set casc [list RESN vcasn]
         set casb [list RESP vcasp]
     }
-    set row [concat $sinks [list \
+    set row [concat [list \
         [list n MKAC$i 4 2 1 nxc$i vbn VSS] \
         [list n MSWC$i 4 0.13 1 nxc$i gc$i ns$i] \
         [list n MCASC$i 6 0.13 2 [lindex $casc 0] [lindex $casc 1] nxc$i] \
         [list n MCASB$i 6 0.13 2 [lindex $casb 0] [lindex $casb 1] nxb$i] \
         [list n MSWB$i 4 0.13 1 nxb$i gb$i ns$i] \
-        [list n MKAB$i 4 2 1 nxb$i vbn VSS] \
+        [list n MKAB$i 4 2 1 nxb$i vbn VSS]] \
+        $sinks [list \
         [list n MDNC$i 2 0.13 1 gc$i CB$i ndc$i] \
         [list n MDMC$i 2 0.13 1 ndc$i gb$i VSS] \
         [list n MDMB$i 2 0.13 1 ndb$i gc$i VSS] \
@@ -242,18 +243,28 @@ proc unit_row {i k} {
     lappend rows $row
 }
 
+# the legs' switches and cascodes fill the width of a unit's steering devices,
+# so that the sinks line up with the unit rows' sink columns
+set steering 22.82
+
 proc leg_row {copy k} {
-    global rows
+    global rows steering
     set master_sink [list n MMSINK$k 40 1 5 nms vbn VSS]
-    set row [list \
-        $master_sink \
-        [list n MIBCSINK$copy 42 1 5 ibcs vbn VSS] \
+    set leg_sink [list n MIBCSINK$copy 42 1 5 ibcs vbn VSS]
+    if {$copy == 0} {
+        set sinks [list $master_sink $leg_sink]
+    } else {
+        set sinks [list $leg_sink $master_sink]
+    }
+    set row [concat [list \
         [list n MIBCSW$copy 4 0.13 1 ibcx VDD ibcs] \
         [list n MIBCCAS$copy 6 0.13 2 IBC vcas ibcx] \
-        [list n MIBFSINK$copy 42 1 5 ibfs vbn VSS] \
         [list n MIBFSW$copy 4 0.13 1 ibfx VDD ibfs] \
         [list n MIBFCAS$copy 6 0.13 2 IBF vcas ibfx] \
-        [list n MMCAS$k 6 0.13 2 vbn IREF nms]]
+        [list gap [expr {$steering - 13.06}]]] \
+        $sinks [list \
+        [list n MIBFSINK$copy 42 1 5 ibfs vbn VSS] \
+        [list n MMCAS$k 6 0.13 2 vbn IREF nms]]]
     lappend rows $row
 }
 
@@ -268,21 +279,25 @@ lappend rows [list \
     [list p MVPO 16 2 2 vcas vbp VDD] \
     [list ntap 8]]
 
-# resistors, the subtractor pair between dummies
+# resistors: each subtractor resistor is two halves in series, laid out as
+# dummy, INP, INN, INN, INP, dummy so that both share one centroid
+set half 7.58
 lappend rows [list \
-    [list rppd RDUM0 4 15.16 VSS VSS] \
-    [list rppd RINP 4 15.16 INP RESP] \
-    [list rppd RINN 4 15.16 INN RESN] \
-    [list rppd RDUM1 4 15.16 VSS VSS] \
-    [list rppd RBIAS 4 14 IREF vbn] \
-    [list rppd RVCAS 1 5.5 vcas vrh] \
-    [list rhigh RVH 1 3.0 vrh vdio] \
+    [list rppd RXN 0.5 27.3 RESP rxn] \
+    [list rppd RDUM0 4 $half VSS VSS] \
+    [list rppd RINPA 4 $half INP inp_mid] \
+    [list rppd RINNA 4 $half INN inn_mid] \
+    [list rppd RINNB 4 $half inn_mid RESN] \
+    [list rppd RINPB 4 $half inp_mid RESP] \
+    [list rppd RDUM1 4 $half VSS VSS] \
     [list rppd RXP 0.5 27.3 RESN rxp] \
     [list rhigh RHP 0.5 5.3 rxp vcasp] \
     [list rppd RVP 0.5 5.55 vcas vcasp] \
-    [list rppd RXN 0.5 27.3 RESP rxn] \
     [list rhigh RHN 0.5 5.3 rxn vcasn] \
-    [list rppd RVN 0.5 5.55 vcas vcasn]]
+    [list rppd RVN 0.5 5.55 vcas vcasn] \
+    [list rppd RBIAS 4 14 IREF vbn] \
+    [list rppd RVCAS 1 5.5 vcas vrh] \
+    [list rhigh RVH 1 3.0 vrh vdio]]
 
 lappend rows [list \
     [list cap CVDEC 8 vcas VSS] \
@@ -290,13 +305,13 @@ lappend rows [list \
     [list cap CDN 5.66 vcasn VSS]]
 
 # sink array: dummy row, legs, fourteen units, legs, dummy row
-lappend rows [list [dummy_sink MDUM0] [dummy_sink MDUM1]]
+lappend rows [list [list gap $steering] [dummy_sink MDUM0] [dummy_sink MDUM1]]
 leg_row 0 0
 for {set i 0} {$i < 14} {incr i} {
     unit_row $i [expr {$i + 1}]
 }
 leg_row 1 15
-lappend rows [list [dummy_sink MDUM2] [dummy_sink MDUM3]]
+lappend rows [list [list gap $steering] [dummy_sink MDUM2] [dummy_sink MDUM3]]
 
 # place the rows, each over its ptap strip and under its channel
 
@@ -341,12 +356,21 @@ foreach row $rows {
     pin VSS [expr {$left + 0.75}] [expr {$base - 0.9}]
 
     # one metal4 track for each net, metal3 stubs up from the pins
+    # The residue nets take the top tracks with VSS between them, so that other
+    # stubs do not cross them and they do not couple to each other.
     set nets [lsort -unique [lmap p $pins {lindex $p 0}]]
+    set last {}
+    foreach net {RESN VSS RESP} {
+        if {$net in $nets} {
+            set nets [lsearch -all -inline -not -exact $nets $net]
+            lappend last $net
+        }
+    }
     set tracks [dict create]
     set y [expr {$base + $height + 0.8}]
-    foreach net $nets {
+    foreach net [concat $nets $last] {
         dict set tracks $net [list $y 1e9 -1e9]
-        set y [expr {$y + 0.6}]
+        set y [expr {$y + 0.8}]
     }
     foreach p $pins {
         lassign $p net px py
@@ -356,24 +380,29 @@ foreach row $rows {
         dict set tracks $net [list $ty [expr {min($lo, $px)}] [expr {max($hi, $px)}]]
     }
     lappend channels $tracks
-    set base [expr {$y + 2.0}]
+    set base [expr {$y + 1.8}]
 }
-set top_edge [expr {$base - 2.0}]
 
-# Nets met in more than one row run on metal3 spines right of the rows.
+# Nets met in more than one row run on metal3 spines right of the rows. The
+# residue and cascode gate lines run left of the rows, next to the cascodes, 3 um apart.
 
 set rows_of [dict create]
 foreach tracks $channels {
     foreach net [dict keys $tracks] {dict lappend rows_of $net 1}
 }
 set spines [dict create]
+set x -1.5
+foreach net {RESP vcasp vcasn RESN} {
+    dict set spines $net [list $x 0.5 1e9 -1e9]
+    set x [expr {$x - 3.0}]
+}
 set x [expr {$right_edge + 2.0}]
 foreach net [lsort [dict keys $rows_of]] {
-    if {[llength [dict get $rows_of $net]] > 1} {
+    if {[llength [dict get $rows_of $net]] > 1 && ![dict exists $spines $net]} {
         set width [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
         set x [expr {$x + $width / 2.0}]
         dict set spines $net [list $x $width 1e9 -1e9]
-        set x [expr {$x + $width / 2.0 + 0.7}]
+        set x [expr {$x + $width / 2.0 + 1.0}]
     }
 }
 foreach tracks $channels {
@@ -381,7 +410,8 @@ foreach tracks $channels {
         lassign $track ty lo hi
         if {[dict exists $spines $net]} {
             lassign [dict get $spines $net] sx width ylo yhi
-            set hi $sx
+            set lo [expr {min($lo, $sx)}]
+            set hi [expr {max($hi, $sx)}]
             square via3 $sx $ty 0.1
             dict set spines $net [list $sx $width [expr {min($ylo, $ty)}] [expr {max($yhi, $ty)}]]
         }
