@@ -598,3 +598,37 @@ its low fine ring measurable, so a centre current that suits both corners must c
 whose frequency per unit of current varies less between them, or with a current cap that follows
 the trim code. With the settled window the fast search ends at code 0 (0.980, and 1.069 at code 4),
 so code 1 is listed and fast has no trim headroom below.
+
+Generated devices taken from an earlier layout run
+--------------------------------------------------
+
+The second run of the dac_array layout script shorted VDD, VSS and every port to the substrate,
+while the first had matched the schematic. The kit's generators name each device cell from its
+parameters and load a cell of that name from disk when one is there, so cells written by the
+earlier run, with other finger widths, were placed in the new layout. The script now deletes the
+cells and the GDS in build/layout before it draws anything.
+
+Finger widths truncated by integer division
+-------------------------------------------
+
+The first extraction of dac_array gave the 42 um sinks 40 um and MVSINK 35 um. The script divided
+the width by the number of fingers in Tcl, where 42 / 5 is 8, so the generator drew 8 um fingers.
+The width is now converted to a real number first, and LVS compares every width within 1%.
+
+Resistors missing from the GDS of the drawn DAC
+-----------------------------------------------
+
+The extracted dac_array had no rppd or rhigh at all. Magic writes these resistors without the
+EXTBlock mark (111/0), and rhigh also without nSD (7/0), and the kit's extraction recognises neither
+resistor without them. The layout target now adds both marks to the resistor cells of the GDS, over
+the pSD that Magic does write around each body, as the kit's own PCells draw them.
+
+Residue wiring four times the estimate
+--------------------------------------
+
+The first floorplan of dac_array put every net that leaves a row on a spine at the right edge, in
+alphabetical order, and gave each row's nets tracks in the same order. RESP and RESN then ran side by
+side over the whole array and carried 350 and 310 fF of wiring, 150 fF of it between the two,
+against the 30 fF estimate. The residue nets now take the top tracks of each channel with VSS
+between them, and their spines run 3 um apart on the left, next to the cascodes. That gives 143 and
+167 fF, with 4 fF between them.
