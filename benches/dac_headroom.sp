@@ -50,6 +50,24 @@ xpf IBF IBF VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1
 xdac VDD 0 INP INN RESP RESN IREF
 + C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 CB0 CB1 CB2 CB3 CB4 CB5 CB6 CB7 CB8 CB9 CB10 CB11 CB12 CB13 IBC IBF dac_array
 
+* saturation probes: bench copies of the sink and both cascodes of units 0 and 7, biased from the
+* labelled nets, because the DAC's own devices are renumbered when it is extracted
+.subckt satprobe vbn gatec gateb ns nxc nxb dc db
+egs gs 0 vbn 0 1
+eds ds 0 ns 0 1
+xsink ds gs 0 0 sg13_lv_nmos w=42u l=1u ng=5
+egc gc 0 gatec 0 1
+edc dcc 0 dc 0 1
+esc scc 0 nxc 0 1
+xcasc dcc gc scc 0 sg13_lv_nmos w=6u l=0.13u ng=2
+egb gb 0 gateb 0 1
+edb dcb 0 db 0 1
+esb scb 0 nxb 0 1
+xcasb dcb gb scb 0 sg13_lv_nmos w=6u l=0.13u ng=2
+.ends satprobe
+xsp0 xdac.vbn xdac.vcasp xdac.vcasn xdac.ns0 xdac.nxc0 xdac.nxb0 RESP RESN satprobe
+xsp7 xdac.vbn xdac.vcasn xdac.vcasp xdac.ns7 xdac.nxc7 xdac.nxb7 RESN RESP satprobe
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -57,9 +75,9 @@ set wr_vecnames
 option numdgt=7
 
 * unit 0 is a P unit on its C-side cascode, unit 7 an N unit on its B-side cascode
-save v(RESP) v(xdac.ns0) v(xdac.nxc0) v(xdac.ns7) v(xdac.nxb7) @n.xdac.xmsink0.nsg13_lv_nmos[vdss] @n.xdac.xmcasc0.nsg13_lv_nmos[vdss] @n.xdac.xmsink7.nsg13_lv_nmos[vdss] @n.xdac.xmcasb7.nsg13_lv_nmos[vdss]
+save v(RESP) v(xdac.ns0) v(xdac.nxc0) v(xdac.ns7) v(xdac.nxb7) @n.xsp0.xsink.nsg13_lv_nmos[vdss] @n.xsp0.xcasc.nsg13_lv_nmos[vdss] @n.xsp7.xsink.nsg13_lv_nmos[vdss] @n.xsp7.xcasb.nsg13_lv_nmos[vdss]
 dc vinp 0.5 1.1 0.002
-wrdata dac_headroom.txt v(RESP) v(xdac.ns0) v(xdac.nxc0) v(xdac.ns7) v(xdac.nxb7) @n.xdac.xmsink0.nsg13_lv_nmos[vdss] @n.xdac.xmcasc0.nsg13_lv_nmos[vdss] @n.xdac.xmsink7.nsg13_lv_nmos[vdss] @n.xdac.xmcasb7.nsg13_lv_nmos[vdss]
+wrdata dac_headroom.txt v(RESP) v(xdac.ns0) v(xdac.nxc0) v(xdac.ns7) v(xdac.nxb7) @n.xsp0.xsink.nsg13_lv_nmos[vdss] @n.xsp0.xcasc.nsg13_lv_nmos[vdss] @n.xsp7.xsink.nsg13_lv_nmos[vdss] @n.xsp7.xcasb.nsg13_lv_nmos[vdss]
 
 * Capacitance of each residue node, both near 0.55 V: RESP with all fourteen cascodes on, RESN
 * with all fourteen off. The probes are the only AC sources, so the node's admittance is 1/v.

@@ -27,9 +27,10 @@ def main(folder, vdd):
     table = measure.read_wrdata(os.path.join(folder, "dac_headroom.txt"))
     residue = measure.column(table, "v(resp)")
     margins = []
-    for sink, cascode, source, side in ((0, 0, "nxc0", "xmcasc0"), (7, 7, "nxb7", "xmcasb7")):
-        margins.append(measure.column(table, f"v(xdac.ns{sink})") - measure.column(table, f"@n.xdac.xmsink{sink}.nsg13_lv_nmos[vdss]"))
-        margins.append(residue - measure.column(table, f"v(xdac.{source})") - measure.column(table, f"@n.xdac.{side}.nsg13_lv_nmos[vdss]"))
+    # vdss comes from the bench's probe copies of each unit's sink and on-side cascode
+    for unit, source, cascode in ((0, "nxc0", "xcasc"), (7, "nxb7", "xcasb")):
+        margins.append(measure.column(table, f"v(xdac.ns{unit})") - measure.column(table, f"@n.xsp{unit}.xsink.nsg13_lv_nmos[vdss]"))
+        margins.append(residue - measure.column(table, f"v(xdac.{source})") - measure.column(table, f"@n.xsp{unit}.{cascode}.nsg13_lv_nmos[vdss]"))
     at_floor = margins_at(residue, margins, FLOORS[corner])
     at_check = margins_at(residue, margins, CHECK)
     print(f"residue_floor_v = {FLOORS[corner]:.3f}")
