@@ -174,6 +174,7 @@ proc ntap {x base height} {
 #   cap name side top bottom
 #   ntap height
 #   gap width
+#   at x (the next slot starts at x)
 proc slot_size {slot} {
     switch [lindex $slot 0] {
         n - p {return [mos_size [lindex $slot 3] [lindex $slot 4] [lindex $slot 2]]}
@@ -181,6 +182,7 @@ proc slot_size {slot} {
         cap {return [cap_size [lindex $slot 2]]}
         ntap {return [ntap_size [lindex $slot 1]]}
         gap {return [list [lindex $slot 1] 0]}
+        at {return [list 0 0]}
     }
 }
 
@@ -196,23 +198,36 @@ proc draw_slot {slot x base} {
     }
 }
 
-# rows
-
-set rows {}
-proc dummy_sink {name} {
-    return [list n $name 42 1 5 VSS VSS VSS]
+proc width_of {slots} {
+    set width 0.0
+    foreach slot $slots {
+        set width [expr {$width + [lindex [slot_size $slot] 0]}]
+    }
+    return $width
 }
 
-# unit i sits beside master element k; the two sink columns alternate by row
-proc unit_row {i k} {
-    global rows
-    set master_sink [list n MMSINK$k 40 1 5 nms vbn VSS]
-    set unit_sink [list n MSINK$i 42 1 5 ns$i vbn VSS]
-    if {$i % 2 == 0} {
-        set sinks [list $master_sink $unit_sink]
-    } else {
-        set sinks [list $unit_sink $master_sink]
-    }
+# Each unit row holds two units, P unit i on the left and N unit i + 7 on the
+# right, drawn mirrored about a central zone that carries the residue and
+# cascode gate spines. The four sink columns hold, by row, master and unit
+# sinks in a pattern that is symmetric about the array's centre.
+
+proc latch {i} {
+    return [list \
+        [list n MDNC$i 2 0.13 1 gc$i CB$i ndc$i] \
+        [list n MDMC$i 2 0.13 1 ndc$i gb$i VSS] \
+        [list n MDMB$i 2 0.13 1 ndb$i gc$i VSS] \
+        [list n MDNB$i 2 0.13 1 gb$i C$i ndb$i]]
+}
+
+proc latch_pmos {i} {
+    return [list \
+        [list p MDPC$i 2 0.13 1 gc$i CB$i VDD] \
+        [list p MDQC$i 2 0.13 1 gc$i gb$i VDD] \
+        [list p MDQB$i 2 0.13 1 gb$i gc$i VDD] \
+        [list p MDPB$i 2 0.13 1 gb$i C$i VDD]]
+}
+
+proc steering {i} {
     if {$i < 7} {
         set casc [list RESP vcasp]
         set casb [list RESN vcasn]
@@ -220,52 +235,77 @@ proc unit_row {i k} {
         set casc [list RESN vcasn]
         set casb [list RESP vcasp]
     }
-    set row [concat [list \
+    return [list \
         [list n MKAC$i 4 2 1 nxc$i vbn VSS] \
         [list n MSWC$i 4 0.13 1 nxc$i gc$i ns$i] \
-        [list n MCASC$i 6 0.13 2 [lindex $casc 0] [lindex $casc 1] nxc$i] \
-        [list n MCASB$i 6 0.13 2 [lindex $casb 0] [lindex $casb 1] nxb$i] \
+        [list n MCASC$i 6 0.13 2 {*}$casc nxc$i] \
+        [list n MCASB$i 6 0.13 2 {*}$casb nxb$i] \
         [list n MSWB$i 4 0.13 1 nxb$i gb$i ns$i] \
-        [list n MKAB$i 4 2 1 nxb$i vbn VSS]] \
-        $sinks [list \
-        [list n MDNC$i 2 0.13 1 gc$i CB$i ndc$i] \
-        [list n MDMC$i 2 0.13 1 ndc$i gb$i VSS] \
-        [list n MDMB$i 2 0.13 1 ndb$i gc$i VSS] \
-        [list n MDNB$i 2 0.13 1 gb$i C$i ndb$i] \
-        [list gap 1.5] \
-        [list p MDPC$i 2 0.13 1 gc$i CB$i VDD] \
-        [list p MDQC$i 2 0.13 1 gc$i gb$i VDD] \
-        [list p MDQB$i 2 0.13 1 gb$i gc$i VDD] \
-        [list p MDPB$i 2 0.13 1 gb$i C$i VDD] \
-        [list ntap 2] \
-        [list gap 1.5] \
-        [list n MMCAS$k 6 0.13 2 vbn IREF nms]]]
-    lappend rows $row
+        [list n MKAB$i 4 2 1 nxb$i vbn VSS]]
 }
 
-# the legs' switches and cascodes fill the width of a unit's steering devices,
-# so that the sinks line up with the unit rows' sink columns
-set steering 22.82
+proc master_sink {k} {return [list n MMSINK$k 40 1 5 nms vbn VSS]}
+proc master_cascode {k} {return [list n MMCAS$k 6 0.13 2 vbn IREF nms]}
+proc unit_sink {i} {return [list n MSINK$i 42 1 5 ns$i vbn VSS]}
+proc dummy_sink {name} {return [list n $name 42 1 5 VSS VSS VSS]}
 
-proc leg_row {copy k} {
-    global rows steering
-    set master_sink [list n MMSINK$k 40 1 5 nms vbn VSS]
-    set leg_sink [list n MIBCSINK$copy 42 1 5 ibcs vbn VSS]
-    if {$copy == 0} {
-        set sinks [list $master_sink $leg_sink]
+# column positions, from the left half of a unit row
+set sink_width [lindex [slot_size [unit_sink 0]] 0]
+set column1 [expr {1.5 + [width_of [concat [list [list ntap 2]] [latch_pmos 0] [list [list gap 1.5]] [latch 0] [list [list gap 1.5] [master_cascode 0]]]]}]
+set column2 [expr {$column1 + $sink_width}]
+set zone_left [expr {$column2 + $sink_width + [width_of [steering 0]] + 0.5}]
+set residue_spines {RESP vcasp vcasn RESN}
+set zone_right [expr {$zone_left + 3.0 * [llength $residue_spines]}]
+set column3 [expr {$zone_right + [width_of [steering 0]]}]
+set column4 [expr {$column3 + $sink_width}]
+
+set rows {}
+
+proc unit_row {r} {
+    global rows column1 column3 zone_right
+    set left $r
+    set right [expr {$r + 7}]
+    if {$r % 2 == 0} {
+        set sinks_left [list [master_sink [expr {2 * $r + 1}]] [unit_sink $left]]
+        set sinks_right [list [unit_sink $right] [master_sink [expr {2 * $r + 2}]]]
     } else {
-        set sinks [list $leg_sink $master_sink]
+        set sinks_left [list [unit_sink $left] [master_sink [expr {2 * $r + 1}]]]
+        set sinks_right [list [master_sink [expr {2 * $r + 2}]] [unit_sink $right]]
     }
-    set row [concat [list \
+    lappend rows [concat \
+        [list [list ntap 2]] [latch_pmos $left] [list [list gap 1.5]] [latch $left] \
+        [list [list gap 1.5] [master_cascode [expr {2 * $r + 1}]] [list at $column1]] \
+        $sinks_left [lreverse [steering $left]] \
+        [list [list at $zone_right]] [steering $right] $sinks_right \
+        [list [master_cascode [expr {2 * $r + 2}]] [list gap 1.5]] [latch $right] \
+        [list [list gap 1.5]] [latch_pmos $right] [list [list ntap 2]]]
+}
+
+# VCO bias legs, with master elements 0 and 15 placed point-symmetric
+proc leg_row {copy} {
+    global rows column1 column3
+    set legs [list \
         [list n MIBCSW$copy 4 0.13 1 ibcx VDD ibcs] \
         [list n MIBCCAS$copy 6 0.13 2 IBC vcas ibcx] \
         [list n MIBFSW$copy 4 0.13 1 ibfx VDD ibfs] \
-        [list n MIBFCAS$copy 6 0.13 2 IBF vcas ibfx] \
-        [list gap [expr {$steering - 13.06}]]] \
-        $sinks [list \
-        [list n MIBFSINK$copy 42 1 5 ibfs vbn VSS] \
-        [list n MMCAS$k 6 0.13 2 vbn IREF nms]]]
-    lappend rows $row
+        [list n MIBFCAS$copy 6 0.13 2 IBF vcas ibfx]]
+    set ibc [list n MIBCSINK$copy 42 1 5 ibcs vbn VSS]
+    set ibf [list n MIBFSINK$copy 42 1 5 ibfs vbn VSS]
+    if {$copy == 0} {
+        set columns [list $ibc [master_sink 0] [dummy_sink MDUML0] $ibf]
+        set master [master_cascode 0]
+    } else {
+        set columns [list $ibf [dummy_sink MDUML1] [master_sink 15] $ibc]
+        set master [master_cascode 15]
+    }
+    lappend rows [concat $legs [list [list at $column1]] [lrange $columns 0 1] \
+        [list [list at $column3]] [lrange $columns 2 3] [list $master]]
+}
+
+proc dummy_row {name} {
+    global rows column1 column3
+    lappend rows [list [list at $column1] [dummy_sink ${name}0] [dummy_sink ${name}1] \
+        [list at $column3] [dummy_sink ${name}2] [dummy_sink ${name}3]]
 }
 
 # bias leg for VCAS
@@ -279,46 +319,92 @@ lappend rows [list \
     [list p MVPO 16 2 2 vcas vbp VDD] \
     [list ntap 8]]
 
-# resistors: each subtractor resistor is two halves in series, laid out as
-# dummy, INP, INN, INN, INP, dummy so that both share one centroid
+# Resistors. Each subtractor resistor is two halves in series, laid out as
+# dummy, INP, INN, INN, INP, dummy right of the zone, so that both share one
+# centroid. The cascode gate dividers sit left of the zone.
 set half 7.58
-lappend rows [list \
+set resistors_left [list \
+    [list rppd RBIAS 4 14 IREF vbn] \
+    [list rppd RVCAS 1 5.5 vcas vrh] \
+    [list rhigh RVH 1 3.0 vrh vdio] \
+    [list rppd RVP 0.5 5.55 vcas vcasp] \
+    [list rhigh RHP 0.5 5.3 rxp vcasp] \
+    [list rppd RXP 0.5 27.3 RESN rxp] \
     [list rppd RXN 0.5 27.3 RESP rxn] \
+    [list rhigh RHN 0.5 5.3 rxn vcasn] \
+    [list rppd RVN 0.5 5.55 vcas vcasn]]
+lappend rows [concat [list [list at [expr {$zone_left - [width_of $resistors_left]}]]] $resistors_left \
+    [list [list at $zone_right] \
     [list rppd RDUM0 4 $half VSS VSS] \
     [list rppd RINPA 4 $half INP inp_mid] \
     [list rppd RINNA 4 $half INN inn_mid] \
     [list rppd RINNB 4 $half inn_mid RESN] \
     [list rppd RINPB 4 $half inp_mid RESP] \
-    [list rppd RDUM1 4 $half VSS VSS] \
-    [list rppd RXP 0.5 27.3 RESN rxp] \
-    [list rhigh RHP 0.5 5.3 rxp vcasp] \
-    [list rppd RVP 0.5 5.55 vcas vcasp] \
-    [list rhigh RHN 0.5 5.3 rxn vcasn] \
-    [list rppd RVN 0.5 5.55 vcas vcasn] \
-    [list rppd RBIAS 4 14 IREF vbn] \
-    [list rppd RVCAS 1 5.5 vcas vrh] \
-    [list rhigh RVH 1 3.0 vrh vdio]]
+    [list rppd RDUM1 4 $half VSS VSS]]]
 
-lappend rows [list \
+set capacitors [list \
     [list cap CVDEC 8 vcas VSS] \
     [list cap CDP 5.66 vcasp VSS] \
     [list cap CDN 5.66 vcasn VSS]]
+lappend rows [concat [list [list at [expr {$zone_left - [width_of $capacitors]}]]] $capacitors]
 
-# sink array: dummy row, legs, fourteen units, legs, dummy row
-lappend rows [list [list gap $steering] [dummy_sink MDUM0] [dummy_sink MDUM1]]
-leg_row 0 0
-for {set i 0} {$i < 14} {incr i} {
-    unit_row $i [expr {$i + 1}]
+# sink array: dummy row, legs, seven rows of two units, legs, dummy row
+dummy_row MDUMB
+leg_row 0
+for {set r 0} {$r < 7} {incr r} {
+    unit_row $r
 }
-leg_row 1 15
-lappend rows [list [list gap $steering] [dummy_sink MDUM2] [dummy_sink MDUM3]]
+leg_row 1
+dummy_row MDUMT
+
+# Nets met in more than one row run on metal3 spines: the residue and cascode
+# gate lines in the central zone, every other one right of the rows.
+
+proc slot_nets {slot} {
+    switch [lindex $slot 0] {
+        n - p {return [lrange $slot 5 7]}
+        rppd - rhigh {return [lrange $slot 4 5]}
+        cap {return [lrange $slot 3 4]}
+        ntap {return VDD}
+        default {return {}}
+    }
+}
+
+set rows_of [dict create]
+set right_edge 0.0
+foreach row $rows {
+    set x 1.5
+    set nets VSS
+    foreach slot $row {
+        if {[lindex $slot 0] eq "at"} {set x [lindex $slot 1]}
+        set x [expr {$x + [lindex [slot_size $slot] 0]}]
+        lappend nets {*}[slot_nets $slot]
+    }
+    set right_edge [expr {max($right_edge, $x + 0.5)}]
+    foreach net [lsort -unique $nets] {dict lappend rows_of $net 1}
+}
+
+set spines [dict create]
+set x [expr {$zone_left + 1.5}]
+foreach net $residue_spines {
+    dict set spines $net [list $x 0.5 1e9 -1e9]
+    set x [expr {$x + 3.0}]
+}
+set x [expr {$right_edge + 2.0}]
+foreach net [lsort [dict keys $rows_of]] {
+    if {[llength [dict get $rows_of $net]] > 1 && ![dict exists $spines $net]} {
+        set width [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
+        set x [expr {$x + $width / 2.0}]
+        dict set spines $net [list $x $width 1e9 -1e9]
+        set x [expr {$x + $width / 2.0 + 1.0}]
+    }
+}
 
 # place the rows, each over its ptap strip and under its channel
 
 set left 0.0
 set base 2.0
 set channels {}
-set right_edge 0.0
 foreach row $rows {
     set pins {}
     set x [expr {$left + 1.5}]
@@ -328,6 +414,11 @@ foreach row $rows {
     foreach slot $row {
         lassign [slot_size $slot] width tall
         set kind [lindex $slot 0]
+        if {$kind eq "at"} {
+            set target [expr {$left + [lindex $slot 1]}]
+            if {$x > $target + 1e-6} {error "slots overrun x = $target in row [llength $channels]"}
+            set x $target
+        }
         if {$kind in {p ntap}} {
             if {$well_start eq {}} {set well_start $x}
         } elseif {$well_start ne {}} {
@@ -340,7 +431,6 @@ foreach row $rows {
     }
     if {$well_start ne {}} {lappend wells [list $well_start $x]}
     set right [expr {$x + 0.5}]
-    set right_edge [expr {max($right_edge, $right)}]
 
     # nwell over each PMOS group with its tap
     foreach well $wells {
@@ -355,71 +445,77 @@ foreach row $rows {
     via12 [expr {$left + 0.75}] [expr {$base - 0.9}]
     pin VSS [expr {$left + 0.75}] [expr {$base - 0.9}]
 
-    # one metal4 track for each net, metal3 stubs up from the pins
-    # The residue nets take the top tracks with VSS between them, so that other
-    # stubs do not cross them and they do not couple to each other.
-    set nets [lsort -unique [lmap p $pins {lindex $p 0}]]
-    set last {}
-    foreach net {RESN VSS RESP} {
-        if {$net in $nets} {
-            set nets [lsearch -all -inline -not -exact $nets $net]
-            lappend last $net
+    # extent of each net's track, out to its spine
+    set extent [dict create]
+    foreach p $pins {
+        lassign $p net px py
+        if {![dict exists $extent $net]} {dict set extent $net [list $px $px]}
+        lassign [dict get $extent $net] lo hi
+        dict set extent $net [list [expr {min($lo, $px)}] [expr {max($hi, $px)}]]
+    }
+    dict for {net span} $extent {
+        if {[dict exists $spines $net]} {
+            lassign $span lo hi
+            set sx [lindex [dict get $spines $net] 0]
+            dict set extent $net [list [expr {min($lo, $sx)}] [expr {max($hi, $sx)}]]
         }
     }
+
+    # Metal4 tracks, shared by nets whose extents do not overlap. The residue
+    # nets take the top tracks with VSS between them, so that no other stub
+    # crosses them and they do not couple to each other.
+    set top {}
+    foreach net {RESN VSS RESP} {
+        if {[dict exists $extent $net]} {lappend top $net}
+    }
+    set others [lsort -real -index 1 [lmap net [dict keys $extent] {
+        if {$net in $top} continue
+        list $net [lindex [dict get $extent $net] 0]
+    }]]
+    set ends {}
+    set track_of [dict create]
+    foreach item $others {
+        set net [lindex $item 0]
+        lassign [dict get $extent $net] lo hi
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] > $lo - 1.0} {incr index}
+        if {$index == [llength $ends]} {lappend ends $hi} else {lset ends $index $hi}
+        dict set track_of $net $index
+    }
+    foreach net $top {
+        dict set track_of $net [llength $ends]
+        lappend ends 1e9
+    }
+
     set tracks [dict create]
-    set y [expr {$base + $height + 0.8}]
-    foreach net [concat $nets $last] {
-        dict set tracks $net [list $y 1e9 -1e9]
-        set y [expr {$y + 0.8}]
+    set first [expr {$base + $height + 0.8}]
+    dict for {net index} $track_of {
+        lassign [dict get $extent $net] lo hi
+        set ty [expr {$first + 0.8 * $index}]
+        dict set tracks $net [list $ty $lo $hi]
+        rect metal4 [expr {$lo - 0.15}] [expr {$ty - 0.15}] [expr {max($hi + 0.15, $lo + 0.35)}] [expr {$ty + 0.15}]
     }
     foreach p $pins {
         lassign $p net px py
-        lassign [dict get $tracks $net] ty lo hi
+        set ty [lindex [dict get $tracks $net] 0]
         rect metal3 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$ty + 0.15}]
         square via3 $px $ty 0.1
-        dict set tracks $net [list $ty [expr {min($lo, $px)}] [expr {max($hi, $px)}]]
     }
-    lappend channels $tracks
-    set base [expr {$y + 1.8}]
-}
-
-# Nets met in more than one row run on metal3 spines right of the rows. The
-# residue and cascode gate lines run left of the rows, next to the cascodes, 3 um apart.
-
-set rows_of [dict create]
-foreach tracks $channels {
-    foreach net [dict keys $tracks] {dict lappend rows_of $net 1}
-}
-set spines [dict create]
-set x -1.5
-foreach net {RESP vcasp vcasn RESN} {
-    dict set spines $net [list $x 0.5 1e9 -1e9]
-    set x [expr {$x - 3.0}]
-}
-set x [expr {$right_edge + 2.0}]
-foreach net [lsort [dict keys $rows_of]] {
-    if {[llength [dict get $rows_of $net]] > 1 && ![dict exists $spines $net]} {
-        set width [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
-        set x [expr {$x + $width / 2.0}]
-        dict set spines $net [list $x $width 1e9 -1e9]
-        set x [expr {$x + $width / 2.0 + 1.0}]
-    }
-}
-foreach tracks $channels {
     dict for {net track} $tracks {
-        lassign $track ty lo hi
         if {[dict exists $spines $net]} {
+            set ty [lindex $track 0]
             lassign [dict get $spines $net] sx width ylo yhi
-            set lo [expr {min($lo, $sx)}]
-            set hi [expr {max($hi, $sx)}]
             square via3 $sx $ty 0.1
             dict set spines $net [list $sx $width [expr {min($ylo, $ty)}] [expr {max($yhi, $ty)}]]
         }
-        rect metal4 [expr {$lo - 0.15}] [expr {$ty - 0.15}] [expr {max($hi + 0.15, $lo + 0.35)}] [expr {$ty + 0.15}]
     }
+    lappend channels $tracks
+    set base [expr {$first + 0.8 * [llength $ends] + 1.8}]
 }
+
 dict for {net spine} $spines {
     lassign $spine sx width ylo yhi
+    if {$yhi < $ylo} continue
     rect metal3 [expr {$sx - $width / 2.0}] [expr {$ylo - 0.15}] [expr {$sx + $width / 2.0}] [expr {$yhi + 0.15}]
 }
 
