@@ -319,10 +319,11 @@ lappend rows [list \
     [list p MVPO 16 2 2 vcas vbp VDD] \
     [list ntap 8]]
 
-# Resistors. Each subtractor resistor is two halves in series, laid out as
-# dummy, INP, INN, INN, INP, dummy right of the zone, so that both share one
-# centroid. The cascode gate dividers sit left of the zone.
-set half 7.58
+# Resistors. Each subtractor resistor is two 2 um strips in parallel, laid out
+# as dummy, INP, INN, INN, INP, dummy right of the zone, so that both share one
+# centroid. Parallel strips keep the contact resistance of one 4 um resistor,
+# where two halves in series added 17.5 Ohm a side and raised path 2's gain by
+# about 2%. The cascode gate dividers sit left of the zone.
 set resistors_left [list \
     [list rppd RBIAS 4 14 IREF vbn] \
     [list rppd RVCAS 1 5.5 vcas vrh] \
@@ -335,12 +336,12 @@ set resistors_left [list \
     [list rppd RVN 0.5 5.55 vcas vcasn]]
 lappend rows [concat [list [list at [expr {$zone_left - [width_of $resistors_left]}]]] $resistors_left \
     [list [list at $zone_right] \
-    [list rppd RDUM0 4 $half VSS VSS] \
-    [list rppd RINPA 4 $half INP inp_mid] \
-    [list rppd RINNA 4 $half INN inn_mid] \
-    [list rppd RINNB 4 $half inn_mid RESN] \
-    [list rppd RINPB 4 $half inp_mid RESP] \
-    [list rppd RDUM1 4 $half VSS VSS]]]
+    [list rppd RDUM0 2 15.16 VSS VSS] \
+    [list rppd RINPA 2 15.16 INP RESP] \
+    [list rppd RINNA 2 15.16 INN RESN] \
+    [list rppd RINNB 2 15.16 INN RESN] \
+    [list rppd RINPB 2 15.16 INP RESP] \
+    [list rppd RDUM1 2 15.16 VSS VSS]]]
 
 set capacitors [list \
     [list cap CVDEC 8 vcas VSS] \
