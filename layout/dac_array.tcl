@@ -8,10 +8,9 @@ cd $build
 # The generators reuse any cell of the same name found on disk, so cells of an
 # earlier run are removed first.
 foreach stale [glob -nocomplain *.mag *.gds] {file delete $stale}
+
 units microns
 drc off
-load dac_array -silent
-cellname delete dac_array
 load dac_array -silent
 
 # geometry helpers, all values in um on the 5 nm grid
@@ -29,8 +28,8 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# via1 and via2 on one spot, for a pin that starts on metal1
-# metal2 pads are drawn 0.5 um tall for the minimum area (M2.d)
+# Pins that start on metal1 get via1 and via2 on one spot. Metal2 pads are
+# 0.5 um tall to meet the minimum area (M2.d).
 proc via12 {x y} {
     square metal1 $x $y 0.15
     rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
@@ -98,6 +97,7 @@ proc mos {x base type name w l nf drain gate source} {
             rect metal2 [expr {$sx - 0.1}] [expr {$bottom - 0.8}] [expr {$sx + 0.1}] $cy
         }
     }
+    # integer division on purpose: the last even strip is the last drain
     set lastdrain [expr {$first + 2 * ($nf / 2) * $pitch}]
     rect metal2 [expr {$first - 0.1}] [expr {$top + 0.5}] [expr {$lastdrain + 0.1}] [expr {$top + 0.8}]
     via2 $first [expr {$top + 0.65}]
