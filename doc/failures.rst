@@ -626,9 +626,27 @@ the pSD that Magic does write around each body, as the kit's own PCells draw the
 Residue wiring four times the estimate
 --------------------------------------
 
-The first floorplan of dac_array put every net that leaves a row on a spine at the right edge, in
-alphabetical order, and gave each row's nets tracks in the same order. RESP and RESN then ran side by
-side over the whole array and carried 350 and 310 fF of wiring, 150 fF of it between the two,
-against the 30 fF estimate. The residue nets now take the top tracks of each channel with VSS
-between them, and their spines run 3 um apart on the left, next to the cascodes. That gives 143 and
-167 fF, with 4 fF between them.
+The first floorplan of dac_array stacked the fourteen units in one column, put every net that leaves
+a row on a spine at the right edge, in alphabetical order, and gave each row's nets tracks in the
+same order. RESP and RESN then ran side by side over the whole array and carried 350 and 310 fF of
+wiring, 150 fF of it between the two, against the 30 fF estimate. The residue nets now take the top
+tracks of each channel with VSS between them, two units share a row, and the residue and cascode
+gate spines run 3 um apart in a zone between the two units' cascodes. That gives 134 and 138 fF,
+with 3 fF between them. The residue node still carries 394 fF with its cascodes on and 215 fF with
+them off (dac_headroom at tt on the extracted array), against 233 and 92 fF on the schematic.
+
+Path-2 gain moved with the drawn DAC (open)
+-------------------------------------------
+
+Path 2's gain at tt reads 1.001 on the schematic and 1.0035, 1.0266 and 1.0186 on three versions of
+the drawn array (path2 at tt with trim code 8, on each extracted netlist). The first had one 4 um
+resistor a side and 350 fF on each residue node. The second split each subtractor resistor into two
+7.58 um halves in series, to interdigitate them, and the kit's rppd adds 35 Ohm um of contact
+resistance at each end, so the extra pair of ends added 17.5 Ohm (1.7%) to each side. The third, the
+present one, draws each resistor as two 2 um strips of the full length in parallel, which keeps the
+contact resistance of one 4 um resistor, and has 134 fF on each residue node. With the DAC held
+still, the present array gives the schematic's unit current within 0.04% and its residue voltages
+within 1.5 mV (dac_mismatch at tt without mismatch). R and Iu therefore agree, and the remaining
+1.5% most likely comes from the toggling word acting through the residue and gate-line wiring,
+which was not checked further. The trim codes were searched on the schematic and have not been
+searched again on the extracted array.

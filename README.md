@@ -34,9 +34,11 @@ the fine V-to-I follows), and their count is captured two clocks after that (pat
 ## Results
 
 Figures from the schematic (xschem leaf cells with estimated wire loads, SPICE levels above them),
-with the trim codes 8 (tt), 23 (slow) and 1 (fast). None comes from an extracted layout or from the
-model yet. CI is the sign-off run of revision f4e1cb1 on a clean clone (`.ci/run` with an empty
-HOME), which ended SIGNOFF OPEN with every missed row in `signoff/pending`.
+with the trim codes 8 (tt), 23 (slow) and 1 (fast). CI is the sign-off run of revision f4e1cb1 on a
+clean clone (`.ci/run` with an empty HOME), which ended SIGNOFF OPEN with every missed row in
+`signoff/pending`. None of these figures comes from an extracted layout or from the model. Since
+that run dac_array has been drawn, and every bench now simulates its extracted netlist, so the next
+CI run will differ. The drawn array's own figures are under DAC array layout below.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -209,6 +211,71 @@ Neither bench has been rerun with the present unit. The converter has (below). I
 probes copy the 42 um sink and take each cascode's gate from its own line (vcasp or vcasn). Rows
 that miss their aim stand in `signoff/pending`.
 
+### DAC array layout
+
+dac_array is the first drawn cell. A Magic Tcl script, `layout/dac_array.tcl`, places the kit's own
+device generators (MOS, rppd, rhigh and cap_cmim) in rows and draws the wiring as plain boxes, and
+`make layout` runs it in batch in about 15 s. Every bench in `signoff/adc.toml` now simulates the
+netlist that Magic extracts from it, with the wiring's capacitance, and `signoff/dac_array.toml`
+signs the cell off on its own (DRC, LVS and the dac_noise row).
+
+![dac_array layout](doc/dac_array_layout.png)
+
+Each row sits on a ptap strip and has a routing channel above it. A MOS device has its drains
+strapped on metal2 above the gates, its sources below, and its gates strapped on metal1. Every
+terminal rises on a metal3 stub to a metal4 track in the channel, and nets whose tracks do not
+overlap share one. A net that leaves its row runs on a metal3 spine. RESP, RESN, vcasp and vcasn
+have their spines 3 um apart in a zone in the middle of the array, between the cascodes of the two
+units of each row, and every other spine runs right of the rows. RESP and RESN take the top two
+tracks of each channel with VSS between them, so no other stub crosses them and they do not couple.
+
+| Row, top to bottom | Contents |
+|---|---|
+| dummies | four dummy sinks, one over each sink column |
+| bias legs, copy 1 | IBC and IBF switches and cascodes; sinks IBF, dummy, master 15, IBC |
+| units, r = 6 down to 0 | P unit r on the left and N unit r + 7 on the right, each with its latch, keep-alive sinks, switches, cascodes and two sinks; master cascodes and sinks 2r + 1 and 2r + 2 |
+| bias legs, copy 0 | sinks IBC, master 0, dummy, IBF |
+| dummies | four dummy sinks |
+| capacitors | CVDEC, CDP, CDN |
+| resistors | RBIAS, the VCAS leg's resistors and the gate-line dividers left of the zone; RINP and RINN right of it |
+| VCAS leg | MVSINK, MVCAS, MVDIO, MVBOOST, MVPD, MVPO |
+
+The sinks form four columns. In even unit rows they read master, unit, unit, master, and in odd rows
+unit, master, master, unit, so the units and the master elements share one centroid, at the array's
+centre, and the dummy rows close both ends. Each unit's switches and cascodes sit beside its own
+sinks. Each subtractor resistor is two 2 um strips of the full length in parallel, placed dummy,
+INP, INN, INN, INP, dummy. Two strips in series would have added a pair of contact ends and 1.7% of
+resistance (design failures). LVS merges the parallel strips and drops the dummies, whose terminals
+are all on VSS. Magic writes rppd and rhigh without the EXTBlock mark, and rhigh without nSD, so
+`layout/resistor_marks.py` adds both to the resistor cells of the GDS, over the pSD that Magic does
+write. `make doc/dac_array_layout.png` redraws the picture above from the GDS with KLayout.
+
+The wire-load estimates (CRESP, CRESN, CVBN, CIREF and the CNS, CGC and CGB of each unit) left the
+schematic, which now holds devices only, so schematic runs carry no wiring at all. The figures below
+come from the extracted array unless marked, at the typical corner unless named.
+
+| Figure | Value | Command |
+|---|---|---|
+| area | 56016 um2 (187.6 by 298.5 um) | `signoff run signoff/dac_array.toml` |
+| wiring capacitance, all nets | 3196 fF | same |
+| DRC errors | 0 | same |
+| LVS | 274 devices and 37 ports match | same |
+| dac_noise at 85 C, tt, slow, fast (limit 80 uV) | 68.5, 73.6, 61.8 uV (schematic 68.8, 74.0, 62.0) | same |
+| RESP and RESN wiring | 134 and 138 fF, 3 fF between them | extracted netlist |
+| path-2 gain, trim code 8 | 1.0186 (schematic 1.001) | `signoff sim signoff/adc.toml path2 --corner tt` |
+| sink and on-side cascode margin at a 0.38 V residue | 72.8 and 3.9 mV (schematic 72.8 and 3.9) | `signoff sim signoff/adc.toml dac_headroom --corner tt` |
+| smaller margin at 0.39 V | 11.9 mV (schematic 11.9) | same |
+| residue node capacitance, 14 cascodes on and off | 394 and 215 fF (schematic 233 and 92) | same |
+
+The dac_headroom bench reads vdss from copies of unit 0's and unit 7's sink and on-side cascode,
+biased from the labelled nets, as the converter's probes do, because extraction renumbers the
+cell's own devices. The residue node more than doubles its capacitance, so the residue settling and
+path 2's step response will be slower than the schematic figures above show. Path 2's gain rose by
+1.8% at tt, while the unit current and the residue voltages with the word held still agree with
+the schematic within 0.04% and 1.5 mV (dac_mismatch at tt without mismatch). The trim codes were
+not searched again, and the converter, dac_step and every bench at slow and fast were not run on
+the extracted array (design failures).
+
 ### Tap chains
 
 The flip-flops, XORs and clock driver of both quantizers are characterised apart from the
@@ -376,9 +443,10 @@ The trim code of each corner is listed in `spice/trim_codes.spice`.
 
 The project needs the sign-off command `signoff`, which is installed on the build machine. Only a
 run whose last line reads SIGNOFF PASS is signed off. It also needs xschem, ngspice (with XSPICE and
-the Icarus shim for d_cosim), Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3
-with numpy and pytest.
+the Icarus shim for d_cosim), Icarus Verilog, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
+with numpy and pytest, and a Python with KLayout's module in `$PYTHON_EXE`.
 
+    make layout       # dac_array's GDS from the Magic script (part of make all)
     make staircase    # converter at the typical corner, prints its staircase
     make check        # the tests (make test), then signoff run on signoff/adc.toml
     make chain        # tap chains: power by block, DAC launch delay, late SAFF decisions by corner
@@ -396,6 +464,7 @@ yet and parts that are not built yet are listed in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: vco, saff, tspc, xor, dac_flop, dac_array, clkbuf |
+| layout/ | Magic Tcl layout of dac_array, the GDS fix for its resistors, the picture script |
 | spice/ | quantizer and adc levels, trim codes |
 | benches/ | ngspice decks and the scripts that compute their figures |
 | rtl/, tb/ | encoder and its Icarus bench |
