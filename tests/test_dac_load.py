@@ -172,6 +172,47 @@ def test_headroom_post_needs_a_known_corner(monkeypatch, tmp_path):
     assert "no residue floor" in str(stop.value)
 
 
+def headroom_record(path, ns0, nxc0, ns7, nxb7):
+    """A residue sweep with fixed unit nodes and probe vdss of 0.15 V (sinks) and 0.10 V (cascodes)."""
+    names = ["v-sweep", "v(resp)", "v(xdac.ns0)", "v(xdac.nxc0)", "v(xdac.ns7)", "v(xdac.nxb7)",
+             "@n.xsp0.xsink.nsg13_lv_nmos[vdss]", "@n.xsp0.xcasc.nsg13_lv_nmos[vdss]",
+             "@n.xsp7.xsink.nsg13_lv_nmos[vdss]", "@n.xsp7.xcasb.nsg13_lv_nmos[vdss]"]
+    lines = [" ".join(names)]
+    for residue in np.linspace(0.30, 0.50, 21):
+        lines.append(" ".join(f"{v:.6f}" for v in (residue, residue, ns0, nxc0, ns7, nxb7, 0.15, 0.10, 0.15, 0.10)))
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", ["unit 0 worst sink", "unit 7 worst sink"])
+def test_headroom_post_takes_the_worst_probe(monkeypatch, tmp_path, capsys, order):
+    # sinks 30 and 50 mV, cascodes at 0.38 V 20 and 40 mV, in both orders
+    if order == "unit 0 worst sink":
+        headroom_record(tmp_path / "dac_headroom.txt", 0.18, 0.26, 0.20, 0.24)
+    else:
+        headroom_record(tmp_path / "dac_headroom.txt", 0.20, 0.24, 0.18, 0.26)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    measure.run_post(dac_headroom_post.main, "dac_headroom_post")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["sink_margin_mv"]) == pytest.approx(30.0, abs=0.01)
+    assert float(printed["cascode_margin_mv"]) == pytest.approx(20.0, abs=0.01)
+    assert float(printed["headroom_margin_mv"]) == pytest.approx(20.0, abs=0.01)
+    assert float(printed["headroom_margin_039_mv"]) == pytest.approx(30.0, abs=0.01)
+
+
+def test_headroom_post_needs_the_probe_columns(monkeypatch, tmp_path):
+    headroom_record(tmp_path / "dac_headroom.txt", 0.18, 0.26, 0.20, 0.24)
+    text = (tmp_path / "dac_headroom.txt").read_text().replace("@n.xsp7.xcasb", "@n.xdac.xmcasb7")
+    (tmp_path / "dac_headroom.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(SystemExit) as stop:
+        measure.run_post(dac_headroom_post.main, "dac_headroom_post")
+    assert "no column" in str(stop.value)
+
+
 import dac_ramp_post  # noqa: E402
 
 

@@ -233,7 +233,7 @@ tracks of each channel with VSS between them, so no other stub crosses them and 
 |---|---|
 | dummies | four dummy sinks, one over each sink column |
 | bias legs, copy 1 | IBC and IBF switches and cascodes; sinks IBF, dummy, master 15, IBC |
-| units, r = 6 down to 0 | P unit r on the left and N unit r + 7 on the right, each with its latch, keep-alive sinks, switches, cascodes and two sinks; master cascodes and sinks 2r + 1 and 2r + 2 |
+| units, r = 6 down to 0 | P unit r on the left and N unit r + 7 on the right, each with its latch, keep-alive sinks, switches and cascodes beside two sink columns, which hold its own sink and master element 2r + 1 or 2r + 2 |
 | bias legs, copy 0 | sinks IBC, master 0, dummy, IBF |
 | dummies | four dummy sinks |
 | capacitors | CVDEC, CDP, CDN |
@@ -265,7 +265,7 @@ come from the extracted array unless marked, at the typical corner unless named.
 | path-2 gain, trim code 8 | 1.0186 (schematic 1.001) | `signoff sim signoff/adc.toml path2 --corner tt` |
 | sink and on-side cascode margin at a 0.38 V residue | 72.8 and 3.9 mV (schematic 72.8 and 3.9) | `signoff sim signoff/adc.toml dac_headroom --corner tt` |
 | smaller margin at 0.39 V | 11.9 mV (schematic 11.9) | same |
-| residue node capacitance, 14 cascodes on and off | 394 and 215 fF (schematic 233 and 92) | same |
+| residue node capacitance, 14 cascodes on and off | 394 and 215 fF (schematic without the estimates 233 and 92) | same |
 
 The dac_headroom bench reads vdss from copies of unit 0's and unit 7's sink and on-side cascode,
 biased from the labelled nets, as the converter's probes do, because extraction renumbers the
