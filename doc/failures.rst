@@ -655,9 +655,9 @@ Path-2 step slower on the drawn DAC (open)
 ------------------------------------------
 
 On the extracted array path 2's step answers 3.44 clocks after the launch at tt, against 3.07 on the
-schematic, and the rejection at a pairing of three clocks falls from 33.9 to 28.57 dB (path2_step at
+schematic with its wire estimates, and the rejection at a pairing of three clocks falls from 33.9 to 28.57 dB (path2_step at
 tt). The residue node carries 394 fF with its cascodes on and 215 fF with them off, against 233 and
 92 fF on the schematic, and 1 kOhm of rppd charges it, so the residue's time constant grew by about
 half. The floorplan already keeps the residue wiring to 134 and 138 fF (residue wiring above), so
-the rest must come from the circuit, a smaller subtractor resistor or fewer cascode drains on the
-residue.
+a faster step must come from the circuit, for example a smaller subtractor resistor or fewer
+cascode drains on the residue.
