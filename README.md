@@ -264,6 +264,7 @@ come from the extracted array unless marked, at the typical corner unless named.
 | RESP and RESN wiring | 134 and 138 fF, 3 fF between them | extracted netlist |
 | path-2 gain, trim code 8 | 1.0186 (schematic 1.001) | `signoff sim signoff/adc.toml path2 --corner tt` |
 | path-2 step: rejection, centroid after the launch, gain | 28.57 dB (limit 30), 3.44 clocks, 1.020 (schematic 33.9 dB and 3.07 clocks) | `signoff sim signoff/adc.toml path2_step --corner tt` |
+| converter staircase error, smallest saturation margin, power | 0.1625 LSB, 16.54 mV, 11.93 mW (schematic 0.25 LSB, 16.5 mV, 11.58 mW) | `signoff sim signoff/adc.toml converter --corner tt` |
 | sink and on-side cascode margin at a 0.38 V residue | 72.8 and 3.9 mV (schematic 72.8 and 3.9) | `signoff sim signoff/adc.toml dac_headroom --corner tt` |
 | smaller margin at 0.39 V | 11.9 mV (schematic 11.9) | same |
 | residue node capacitance, 14 cascodes on and off | 394 and 215 fF (schematic without the estimates 233 and 92) | same |
@@ -272,7 +273,7 @@ The dac_headroom bench reads vdss from copies of unit 0's and unit 7's sink and 
 biased from the labelled nets, as the converter's probes do, because extraction renumbers the
 cell's own devices. The residue node more than doubles its capacitance, and path 2's step now
 answers 0.37 clock later, which leaves 28.57 dB of rejection at tt, under the 30 dB row. Path 2's
-gain rose by 1.8% at tt, while the unit current and the residue voltages with the word held still agree with
+gain rose by 1.8% at tt, and the converter's power by 0.35 mW to 11.93 mW, close to the 12 mW limit, while the unit current and the residue voltages with the word held still agree with
 the schematic within 0.04% and 1.5 mV (dac_mismatch at tt without mismatch). The trim codes were
 not searched again, and dac_step and every bench at slow and fast were not run on the extracted
 array (design failures).
