@@ -273,10 +273,11 @@ The dac_headroom bench reads vdss from copies of unit 0's and unit 7's sink and 
 biased from the labelled nets, as the converter's probes do, because extraction renumbers the
 cell's own devices. The residue node more than doubles its capacitance, and path 2's step now
 answers 0.37 clock later, which leaves 28.57 dB of rejection at tt, under the 30 dB row. Path 2's
-gain rose by 1.8% at tt, and the converter's power by 0.35 mW to 11.93 mW, close to the 12 mW limit, while the unit current and the residue voltages with the word held still agree with
-the schematic within 0.04% and 1.5 mV (dac_mismatch at tt without mismatch). The trim codes were
-not searched again, and dac_step and every bench at slow and fast were not run on the extracted
-array (design failures).
+gain rose by 1.8% at tt. With the word held still, the unit current and the residue voltages agree
+with the schematic within 0.04% and 1.5 mV (dac_mismatch at tt without mismatch), so the rise comes
+from the toggling word, most likely through the residue and gate-line wiring. The converter's power
+rose by 0.35 mW to 11.93 mW, close to the 12 mW limit. The trim codes were not searched again, and
+dac_step and every bench at slow and fast were not run on the extracted array (design failures).
 
 ### Tap chains
 
