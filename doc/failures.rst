@@ -598,3 +598,66 @@ its low fine ring measurable, so a centre current that suits both corners must c
 whose frequency per unit of current varies less between them, or with a current cap that follows
 the trim code. With the settled window the fast search ends at code 0 (0.980, and 1.069 at code 4),
 so code 1 is listed and fast has no trim headroom below.
+
+Generated devices taken from an earlier layout run
+--------------------------------------------------
+
+The second run of the dac_array layout script shorted VDD, VSS and every port to the substrate,
+while the first had matched the schematic. The kit's generators name each device cell from its
+parameters and load a cell of that name from disk when one is there, so cells written by the
+earlier run, with other finger widths, were placed in the new layout. The script now deletes the
+cells and the GDS in build/layout before it draws anything.
+
+Finger widths truncated by integer division
+-------------------------------------------
+
+The first extraction of dac_array gave the 42 um sinks 40 um and MVSINK 35 um. The script divided
+the width by the number of fingers in Tcl, where 42 / 5 is 8, so the generator drew 8 um fingers.
+The width is now converted to a real number first, and LVS compares every width within 1%.
+
+Resistors missing from the GDS of the drawn DAC
+-----------------------------------------------
+
+The extracted dac_array had no rppd or rhigh at all. Magic writes these resistors without the
+EXTBlock mark (111/0), and rhigh also without nSD (7/0), and the kit's extraction recognises neither
+resistor without them. The layout target now adds both marks to the resistor cells of the GDS, over
+the pSD that Magic does write around each body, as the kit's own PCells draw them.
+
+Residue wiring four times the estimate
+--------------------------------------
+
+The first floorplan of dac_array stacked the fourteen units in one column, put every net that leaves
+a row on a spine at the right edge, in alphabetical order, and gave each row's nets tracks in the
+same order. RESP and RESN then ran side by side over the whole array and carried 350 and 310 fF of
+wiring, 150 fF of it between the two, against the 30 fF estimate. The residue nets now take the top
+tracks of each channel with VSS between them, two units share a row, and the residue and cascode
+gate spines run 3 um apart in a zone between the two units' cascodes. That gives 134 and 138 fF,
+with 3 fF between them. The residue node still carries 394 fF with its cascodes on and 215 fF with
+them off (dac_headroom at tt on the extracted array), against 233 and 92 fF on the schematic.
+
+Path-2 gain moved with the drawn DAC (open)
+-------------------------------------------
+
+Path 2's gain at tt reads 1.001 on the schematic and 1.0035, 1.0266 and 1.0186 on three versions of
+the drawn array (path2 at tt with trim code 8, on each extracted netlist). The first had one 4 um
+resistor a side and 350 fF on each residue node. The second split each subtractor resistor into two
+7.58 um halves in series, to interdigitate them, and the kit's rppd adds 35 Ohm um of contact
+resistance at each end, so the extra pair of ends added 17.5 Ohm (1.7%) to each side. The third, the
+present one, draws each resistor as two 2 um strips of the full length in parallel, which keeps the
+contact resistance of one 4 um resistor, and has 134 fF on each residue node. With the DAC held
+still, the present array gives the schematic's unit current within 0.04% and its residue voltages
+within 1.5 mV (dac_mismatch at tt without mismatch). R and Iu therefore agree, and the remaining
+1.5% most likely comes from the toggling word acting through the residue and gate-line wiring,
+which was not checked further. The trim codes were searched on the schematic and have not been
+searched again on the extracted array.
+
+Path-2 step slower on the drawn DAC (open)
+------------------------------------------
+
+On the extracted array path 2's step answers 3.44 clocks after the launch at tt, against 3.07 on the
+schematic with its wire estimates, and the rejection at a pairing of three clocks falls from 33.9 to 28.57 dB (path2_step at
+tt). The residue node carries 394 fF with its cascodes on and 215 fF with them off, against 233 and
+92 fF on the schematic, and 1 kOhm of rppd charges it, so the residue's time constant grew by about
+half. The floorplan already keeps the residue wiring to 134 and 138 fF (residue wiring above), so
+a faster step must come from the circuit, for example a smaller subtractor resistor or fewer
+cascode drains on the residue.
