@@ -423,30 +423,32 @@ cause of the coarse word's loss was not examined; path 2 cancels it in the sum.
 
 The crossings that the specification's ranges allow are in `signoff/records/adc_crossed.toml`, each
 with the trim code of its transistor corner, and `make crossed` runs the shortest bench of each
-block there. Figures from `signoff sim signoff/records/adc_crossed.toml BENCH --corner C`, schematic.
-All columns but the last are from the present cells (revision f4e1cb1 and the commits on its
-documents after it); the vco range is from the earlier VCO (592a99f).
+block there. Figures from `signoff sim signoff/records/adc_crossed.toml BENCH --corner C`, with the
+cells of f4e1cb1 and the DAC's schematic (its wire-load estimates included), before the DAC was drawn.
 
-| Crossing | vtoi_loop margin | dac_noise (85 C) | path2_step rejection (gain, centroid) | startup | vco range, earlier VCO |
-|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C | 75.7 deg | 74.0 uV | 17.7 dB (0.905, 4.08 clocks) | 20.7 ns | 125.4 to 571.5 MHz |
-| ff, 1.08 V, 85 C | 82.1 deg | 61.4 uV | 24.0 dB (0.959, 3.52 clocks) | 15.5 ns | 196.9 to 737.8 MHz (over 640) |
-| ff, 1.32 V, -20 C | 74.5 deg | 62.0 uV | 20.2 dB (1.099, 2.65 clocks) | 16.6 ns | not run |
-| sf, 1.2 V, 27 C | 74.2 deg | 69.2 uV | 34.7 dB (1.003, 3.23 clocks) | 18.6 ns | not run |
-| fs, 1.2 V, 27 C | 73.7 deg | 68.7 uV | 29.5 dB (1.038, 3.08 clocks) | 16.9 ns | not run |
-| ss with res and cap at bcs, 1.08 V, -20 C | 76.7 deg | 63.6 uV | 25.4 dB (1.044, 3.49 clocks) | 40.7 ns | not run |
-| ff with res and cap at wcs, 1.32 V, 85 C | 75.2 deg | 76.1 uV | 29.6 dB (0.977, 3.20 clocks) | not finished | not run |
+| Crossing | vtoi_loop margin | dac_noise (85 C) | path2_step rejection (gain, centroid) | startup | vco range (overload) | dac_headroom sink, cascode at the floor |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 75.7 deg | 74.0 uV | 17.7 dB (0.905, 4.08 clocks) | 20.7 ns | 159.5 to 558.0 MHz (579.9) | 35.0, -25.1 mV at 0.35 V |
+| ff, 1.08 V, 85 C | 82.1 deg | 61.4 uV | 24.0 dB (0.959, 3.52 clocks) | 15.5 ns | 242.9 to 703.2 MHz (735.2) | 57.9, -8.5 mV at 0.40 V |
+| ff, 1.32 V, -20 C | 74.5 deg | 62.0 uV | 20.2 dB (1.099, 2.65 clocks) | 16.6 ns | 149.7 to 702.0 MHz (750.0) | 87.8, 40.0 mV at 0.40 V |
+| sf, 1.2 V, 27 C | 74.2 deg | 69.2 uV | 34.7 dB (1.003, 3.23 clocks) | 18.6 ns | 158.5 to 647.6 MHz (684.2) | 63.4, 18.7 mV at 0.38 V |
+| fs, 1.2 V, 27 C | 73.7 deg | 68.7 uV | 29.5 dB (1.038, 3.08 clocks) | 16.9 ns | 182.1 to 662.3 MHz (698.0) | 83.3, -8.8 mV at 0.38 V |
+| ss with res and cap at bcs, 1.08 V, -20 C | 76.7 deg | 63.6 uV | 25.4 dB (1.044, 3.49 clocks) | 40.7 ns | 40.6 to 586.5 MHz (615.1) | 26.6, 59.4 mV at 0.35 V |
+| ff with res and cap at wcs, 1.32 V, 85 C | 75.2 deg | 76.1 uV | 29.6 dB (0.977, 3.20 clocks) | 13.6 ns | 235.4 to 633.8 MHz (670.4) | 112.8, -64.5 mV at 0.40 V |
 
-The sensor loop and the DAC noise hold at every crossing. Path 2 does not: with the code of its
-transistor corner each crossing keeps a gain error of up to 10% (temperature and supply move the
-ring gain that the code was set for), and path 2's delay spreads from 2.65 clocks at ff and -20 C
-to 4.08 clocks at ss and 85 C, so a single pairing of three clocks leaves 17.7 to 34.7 dB. The
-dac_headroom post script knows the residue floors of the three locked corners only, so it stops at
-the crossings, the start-up run at ff with passives at wcs had not finished when this was written,
-and the vco bench at the other five crossings was not run. Start-up holds at the six crossings that
-finished (15.5 to 40.7 ns). The chain
-sweep (`make chain`) covers the flip-flops at ss and 85 C, ff and -20 C, ff at 1.08 V and 85 C, sf
-and fs with the earlier cells.
+The sensor loop, the DAC noise and start-up hold at every crossing. Path 2 does not: with the code
+of its transistor corner each crossing keeps a gain error of up to 10% (temperature and supply move
+the ring gain that the code was set for), and path 2's delay spreads from 2.65 clocks at ff and
+-20 C to 4.08 clocks at ss and 85 C, so a single pairing of three clocks leaves 17.7 to 34.7 dB.
+The coarse ring passes 640 MHz at the top of full scale at four crossings, as at tt and fast, and
+with slow's code 23 and passives at bcs its bottom falls to 40.6 MHz, under the 50 MHz of vco_range.
+
+The dac_headroom bench has no converter run at the crossings to give their lowest residue, so each
+crossing is judged at the floor of its transistor corner (0.35 V for ss, 0.40 V for ff, 0.38 V for sf
+and fs). The on-side cascode then has negative margin at ss and 85 C, ff at 1.08 V, fs and ff with
+passives at wcs. The dac_headroom row names the slow corner only, so these are recorded and not
+mended. The chain sweep (`make chain`) covers the flip-flops at ss and 85 C, ff and -20 C, ff at
+1.08 V and 85 C, sf and fs with the earlier cells.
 
 ## Use
 
