@@ -1,10 +1,10 @@
 * VCO-gain trim code of each corner, read by corner_index (0 tt, 1 slow, 2 fast)
 * The sensor mirror of every VCO has 39 fixed 3 um legs and as many trimmed legs as the code.
-* trim search (signoff sim, schematic, path2 read once settled): tt 8 at 1.002, slow 23 at 0.991;
-* at fast it ends at 0 (0.980; 1.069 at code 4), and 1 is listed between the two
-.param trim_tt = 8
-.param trim_slow = 23
-.param trim_fast = 1
+* trim search (signoff sim, extracted dac_array, path2 read once settled): tt 7 at 1.003,
+* slow 21 at 1.000, fast 0 at 0.993, where the search ends at the range's end
+.param trim_tt = 7
+.param trim_slow = 21
+.param trim_fast = 0
 .param trim_code = {corner_index == 1 ? trim_slow : (corner_index == 2 ? trim_fast : trim_tt)}
 
 * static trim pins, driven to the rails
