@@ -346,7 +346,8 @@ lappend rows [concat [list [list at [expr {$zone_left - [width_of $resistors_lef
 set capacitors [list \
     [list cap CVDEC 8 vcas VSS] \
     [list cap CDP 5.66 vcasp VSS] \
-    [list cap CDN 5.66 vcasn VSS]]
+    [list cap CDN 5.66 vcasn VSS] \
+    [list cap CIDEC 8 IREF VSS]]
 lappend rows [concat [list [list at [expr {$zone_left - [width_of $capacitors]}]]] $capacitors]
 
 # sink array: dummy row, legs, seven rows of two units, legs, dummy row
