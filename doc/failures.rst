@@ -661,3 +661,15 @@ tt). The residue node carries 394 fF with its cascodes on and 215 fF with them o
 half. The floorplan already keeps the residue wiring to 134 and 138 fF (residue wiring above), so
 a faster step must come from the circuit, for example a smaller subtractor resistor or fewer
 cascode drains on the residue.
+
+IREF pin wandered with the data on the drawn DAC
+------------------------------------------------
+
+On the extracted array the converter's post script stopped at fast, because the IREF pin never
+settled within 1%. Averaged over a clock it moved by 5 to 8 mV with the staircase's data, where the
+schematic held it within 0.3 mV. The pin is the master cascodes' gate and is fed through about
+1 kOhm of rppd, and its wiring crosses the switch gate lines and the word lines (28 fF to the gc
+lines, 12 fF to the gb lines and 10 fF to the CB lines), so each unit that changes side kicks it. The
+schematic's 70 fF wire estimate had hidden this. IREF now has 0.1 pF of cap_cmim inside dac_array,
+drawn with the other decoupling capacitors. A hand-run copy of the fast converter deck with 100 fF on
+the pin settled its bias lines in 10.8 ns and gave a staircase error of 0.24 LSB.
