@@ -66,8 +66,10 @@ proc mos_size {l nf w} {
     return [list [expr {$nf * $pitch + 2.5}] [expr {double($w) / $nf + 1.6}]]
 }
 
-# MOS with its drains strapped above the gates, sources below, gates on metal1
-proc mos {x base type name w l nf drain gate source} {
+# MOS with its drains strapped above the gates, sources below, gates on metal1.
+# Options: inner puts the drain on the inner strips of an even device, flip
+# brings the gate out on the right and the source on the left.
+proc mos {x base type name w l nf drain gate source {options {}}} {
     set pitch [expr {$l + 0.38}]
     set finger [expr {double($w) / $nf}]
     set cx [expr {$x + ($nf * $pitch + 2.5) / 2.0}]
@@ -77,11 +79,18 @@ proc mos {x base type name w l nf drain gate source} {
     set last [expr {$cx + $nf * $pitch / 2.0}]
     set top [expr {$cy + $finger / 2.0}]
     set bottom [expr {$cy - $finger / 2.0}]
+    set parity [expr {"inner" in $options ? 1 : 0}]
+    set flip [expr {"flip" in $options}]
 
     # gates
     set gy [expr {$top + 0.22}]
-    set gx [expr {$first - 0.75}]
-    rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.105}] [expr {$last - $pitch / 2.0 + 0.1}] [expr {$gy + 0.105}]
+    if {$flip} {
+        set gx [expr {$last + 0.75}]
+        rect metal1 [expr {$first + $pitch / 2.0 - 0.1}] [expr {$gy - 0.105}] [expr {$gx + 0.15}] [expr {$gy + 0.105}]
+    } else {
+        set gx [expr {$first - 0.75}]
+        rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.105}] [expr {$last - $pitch / 2.0 + 0.1}] [expr {$gy + 0.105}]
+    }
     via12 $gx $gy
     pin $gate $gx $gy
 
@@ -89,21 +98,29 @@ proc mos {x base type name w l nf drain gate source} {
     rect metal1 [expr {$first + $pitch / 2.0 - 0.2}] [expr {$bottom - 0.4}] [expr {$last - $pitch / 2.0 + 0.2}] [expr {$bottom - 0.115}]
 
     # drains up, sources down
+    set drains {}
+    set sources {}
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$first + $k * $pitch}]
-        if {$k % 2 == 0} {
+        if {$k % 2 == $parity} {
             rect metal2 [expr {$sx - 0.1}] $cy [expr {$sx + 0.1}] [expr {$top + 0.8}]
+            lappend drains $sx
         } else {
             rect metal2 [expr {$sx - 0.1}] [expr {$bottom - 0.8}] [expr {$sx + 0.1}] $cy
+            lappend sources $sx
         }
     }
-    # integer division on purpose: the last even strip is the last drain
-    set lastdrain [expr {$first + 2 * ($nf / 2) * $pitch}]
-    rect metal2 [expr {$first - 0.1}] [expr {$top + 0.5}] [expr {$lastdrain + 0.1}] [expr {$top + 0.8}]
-    via2 $first [expr {$top + 0.65}]
-    pin $drain $first [expr {$top + 0.65}]
-    set sx [expr {$last + 0.75}]
-    rect metal2 [expr {$first + $pitch - 0.1}] [expr {$bottom - 0.8}] [expr {$sx + 0.15}] [expr {$bottom - 0.5}]
+    set dx [lindex $drains 0]
+    rect metal2 [expr {$dx - 0.1}] [expr {$top + 0.5}] [expr {[lindex $drains end] + 0.1}] [expr {$top + 0.8}]
+    via2 $dx [expr {$top + 0.65}]
+    pin $drain $dx [expr {$top + 0.65}]
+    if {$flip} {
+        set sx [expr {$first - 0.75}]
+        rect metal2 [expr {$sx - 0.15}] [expr {$bottom - 0.8}] [expr {[lindex $sources end] + 0.1}] [expr {$bottom - 0.5}]
+    } else {
+        set sx [expr {$last + 0.75}]
+        rect metal2 [expr {[lindex $sources 0] - 0.1}] [expr {$bottom - 0.8}] [expr {$sx + 0.15}] [expr {$bottom - 0.5}]
+    }
     via2 $sx [expr {$bottom - 0.65}]
     pin $source $sx [expr {$bottom - 0.65}]
 }
@@ -227,7 +244,10 @@ proc latch_pmos {i} {
         [list p MDPB$i 2 0.13 1 gb$i C$i VDD]]
 }
 
-proc steering {i} {
+# The cascodes take their drain on the middle strip, which halves the residue's
+# junction area, and bring their gates out on the outer sides of the pair, so
+# that each residue stub has its own gate line on one side only.
+proc steering {i {side right}} {
     if {$i < 7} {
         set casc [list RESP vcasp]
         set casb [list RESN vcasn]
@@ -235,11 +255,13 @@ proc steering {i} {
         set casc [list RESN vcasn]
         set casb [list RESP vcasp]
     }
+    set flipc [expr {$side eq "left" ? "inner flip" : "inner"}]
+    set flipb [expr {$side eq "left" ? "inner" : "inner flip"}]
     return [list \
         [list n MKAC$i 4 2 1 nxc$i vbn VSS] \
         [list n MSWC$i 4 0.13 1 nxc$i gc$i ns$i] \
-        [list n MCASC$i 6 0.13 2 {*}$casc nxc$i] \
-        [list n MCASB$i 6 0.13 2 {*}$casb nxb$i] \
+        [list n MCASC$i 6 0.13 2 {*}$casc nxc$i $flipc] \
+        [list n MCASB$i 6 0.13 2 {*}$casb nxb$i $flipb] \
         [list n MSWB$i 4 0.13 1 nxb$i gb$i ns$i] \
         [list n MKAB$i 4 2 1 nxb$i vbn VSS]]
 }
@@ -254,8 +276,8 @@ set sink_width [lindex [slot_size [unit_sink 0]] 0]
 set column1 [expr {1.5 + [width_of [concat [list [list ntap 2]] [latch_pmos 0] [list [list gap 1.5]] [latch 0] [list [list gap 1.5] [master_cascode 0]]]]}]
 set column2 [expr {$column1 + $sink_width}]
 set zone_left [expr {$column2 + $sink_width + [width_of [steering 0]] + 0.5}]
-set residue_spines {RESP vcasp vcasn RESN}
-set zone_right [expr {$zone_left + 3.0 * [llength $residue_spines]}]
+set zone_spines {vcasp 1.5 RESP 6.0 RESN 10.0 vcasn 14.5}
+set zone_right [expr {$zone_left + 16.0}]
 set column3 [expr {$zone_right + [width_of [steering 0]]}]
 set column4 [expr {$column3 + $sink_width}]
 
@@ -275,7 +297,7 @@ proc unit_row {r} {
     lappend rows [concat \
         [list [list ntap 2]] [latch_pmos $left] [list [list gap 1.5]] [latch $left] \
         [list [list gap 1.5] [master_cascode [expr {2 * $r + 1}]] [list at $column1]] \
-        $sinks_left [lreverse [steering $left]] \
+        $sinks_left [lreverse [steering $left left]] \
         [list [list at $zone_right]] [steering $right] $sinks_right \
         [list [master_cascode [expr {2 * $r + 2}]] [list gap 1.5]] [latch $right] \
         [list [list gap 1.5]] [latch_pmos $right] [list [list ntap 2]]]
@@ -386,10 +408,8 @@ foreach row $rows {
 }
 
 set spines [dict create]
-set x [expr {$zone_left + 1.5}]
-foreach net $residue_spines {
-    dict set spines $net [list $x 0.5 1e9 -1e9]
-    set x [expr {$x + 3.0}]
+dict for {net offset} $zone_spines {
+    dict set spines $net [list [expr {$zone_left + $offset}] 0.5 1e9 -1e9]
 }
 set x [expr {$right_edge + 2.0}]
 foreach net [lsort [dict keys $rows_of]] {
@@ -462,20 +482,26 @@ foreach row $rows {
         }
     }
 
-    # Metal4 tracks, shared by nets whose extents do not overlap. The residue
-    # nets take the top tracks with VSS between them, so that no other stub
-    # crosses them and they do not couple to each other.
+    # Metal4 tracks, shared by nets whose extents do not overlap. The cascode
+    # gate lines take the bottom tracks and the residue nets the top ones, with
+    # VSS between them and a free track below, so that the gate lines stay
+    # several tracks away and no other stub crosses a residue track.
     set top {}
-    foreach net {RESN VSS RESP} {
+    foreach net {RESN gap gap RESP} {
         if {[dict exists $extent $net]} {lappend top $net}
+        if {$net eq "gap" && [dict exists $extent RESN]} {lappend top $net}
     }
-    set others [lsort -real -index 1 [lmap net [dict keys $extent] {
+    set gate_lines {}
+    set others {}
+    foreach item [lsort -real -index 1 [lmap net [dict keys $extent] {
         if {$net in $top} continue
         list $net [lindex [dict get $extent $net] 0]
-    }]]
+    }]] {
+        if {[lindex $item 0] in {vcasp vcasn}} {lappend gate_lines $item} else {lappend others $item}
+    }
     set ends {}
     set track_of [dict create]
-    foreach item $others {
+    foreach item [concat $gate_lines $others] {
         set net [lindex $item 0]
         lassign [dict get $extent $net] lo hi
         set index 0
@@ -483,8 +509,9 @@ foreach row $rows {
         if {$index == [llength $ends]} {lappend ends $hi} else {lset ends $index $hi}
         dict set track_of $net $index
     }
+    if {"RESP" in $top || "RESN" in $top} {lappend ends 1e9}
     foreach net $top {
-        dict set track_of $net [llength $ends]
+        if {$net ne "gap"} {dict set track_of $net [llength $ends]}
         lappend ends 1e9
     }
 
