@@ -421,6 +421,10 @@ foreach net [lsort [dict keys $rows_of]] {
     }
 }
 
+proc track_free {ends index lo} {
+    return [expr {$index < 0 || $index >= [llength $ends] || [lindex $ends $index] <= $lo - 1.0}]
+}
+
 # place the rows, each over its ptap strip and under its channel
 
 set left 0.0
@@ -504,9 +508,18 @@ foreach row $rows {
     foreach item [concat $gate_lines $others] {
         set net [lindex $item 0]
         lassign [dict get $extent $net] lo hi
+        set quiet [regexp {^g[bc][0-9]+$} $net]
         set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] > $lo - 1.0} {incr index}
-        if {$index == [llength $ends]} {lappend ends $hi} else {lset ends $index $hi}
+        while {![track_free $ends $index $lo] || ($quiet && !([track_free $ends [expr {$index - 1}] $lo]
+                && [track_free $ends [expr {$index + 1}] $lo]))} {
+            incr index
+        }
+        set taken [expr {$quiet ? [list [expr {$index - 1}] $index [expr {$index + 1}]] : $index}]
+        foreach k $taken {
+            if {$k < 0} continue
+            while {[llength $ends] <= $k} {lappend ends -1e9}
+            lset ends $k [expr {max([lindex $ends $k], $hi)}]
+        }
         dict set track_of $net $index
     }
     if {"RESP" in $top || "RESN" in $top} {lappend ends 1e9}
