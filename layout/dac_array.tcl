@@ -230,18 +230,18 @@ proc width_of {slots} {
 
 proc latch {i} {
     return [list \
-        [list n MDNC$i 2 0.13 1 gc$i CB$i ndc$i] \
-        [list n MDMC$i 2 0.13 1 ndc$i gb$i VSS] \
-        [list n MDMB$i 2 0.13 1 ndb$i gc$i VSS] \
-        [list n MDNB$i 2 0.13 1 gb$i C$i ndb$i]]
+        [list n MDNC$i 2 0.13 1 gc$i CB$i ndc$i flip] \
+        [list n MDMC$i 2 0.13 1 ndc$i gb$i VSS flip] \
+        [list n MDMB$i 2 0.13 1 ndb$i gc$i VSS flip] \
+        [list n MDNB$i 2 0.13 1 gb$i C$i ndb$i flip]]
 }
 
 proc latch_pmos {i} {
     return [list \
-        [list p MDPC$i 2 0.13 1 gc$i CB$i VDD] \
-        [list p MDQC$i 2 0.13 1 gc$i gb$i VDD] \
-        [list p MDQB$i 2 0.13 1 gb$i gc$i VDD] \
-        [list p MDPB$i 2 0.13 1 gb$i C$i VDD]]
+        [list p MDPC$i 2 0.13 1 gc$i CB$i VDD flip] \
+        [list p MDQC$i 2 0.13 1 gc$i gb$i VDD flip] \
+        [list p MDQB$i 2 0.13 1 gb$i gc$i VDD flip] \
+        [list p MDPB$i 2 0.13 1 gb$i C$i VDD flip]]
 }
 
 # The cascodes take their drain on the middle strip, which halves the residue's
@@ -259,10 +259,10 @@ proc steering {i {side right}} {
     set flipb [expr {$side eq "left" ? "inner" : "inner flip"}]
     return [list \
         [list n MKAC$i 4 2 1 nxc$i vbn VSS] \
-        [list n MSWC$i 4 0.13 1 nxc$i gc$i ns$i] \
+        [list n MSWC$i 4 0.13 1 nxc$i gc$i ns$i flip] \
         [list n MCASC$i 6 0.13 2 {*}$casc nxc$i $flipc] \
         [list n MCASB$i 6 0.13 2 {*}$casb nxb$i $flipb] \
-        [list n MSWB$i 4 0.13 1 nxb$i gb$i ns$i] \
+        [list n MSWB$i 4 0.13 1 nxb$i gb$i ns$i flip] \
         [list n MKAB$i 4 2 1 nxb$i vbn VSS]]
 }
 
