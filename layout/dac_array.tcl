@@ -421,8 +421,21 @@ foreach net [lsort [dict keys $rows_of]] {
     }
 }
 
+# The switch gate lines run on metal5, further from the substrate and from the other tracks.
+proc track_layer {net} {
+    return [expr {[regexp {^g[bc][0-9]+$} $net] ? "metal5" : "metal4"}]
+}
+
 proc track_free {ends index lo} {
     return [expr {$index < 0 || $index >= [llength $ends] || [lindex $ends $index] <= $lo - 1.0}]
+}
+
+# Two metal5 tracks keep two tracks between them.
+proc upper_free {upper index lo} {
+    foreach k [list [expr {$index - 2}] [expr {$index - 1}] [expr {$index + 1}] [expr {$index + 2}]] {
+        if {![track_free $upper $k $lo]} {return 0}
+    }
+    return 1
 }
 
 # place the rows, each over its ptap strip and under its channel
@@ -504,21 +517,21 @@ foreach row $rows {
         if {[lindex $item 0] in {vcasp vcasn}} {lappend gate_lines $item} else {lappend others $item}
     }
     set ends {}
+    set upper {}
     set track_of [dict create]
     foreach item [concat $gate_lines $others] {
         set net [lindex $item 0]
         lassign [dict get $extent $net] lo hi
-        set quiet [regexp {^g[bc][0-9]+$} $net]
+        set quiet [expr {[track_layer $net] eq "metal5"}]
         set index 0
-        while {![track_free $ends $index $lo] || ($quiet && !([track_free $ends [expr {$index - 1}] $lo]
-                && [track_free $ends [expr {$index + 1}] $lo]))} {
+        while {![track_free $ends $index $lo] || ($quiet && ![upper_free $upper $index $lo])} {
             incr index
         }
-        set taken [expr {$quiet ? [list [expr {$index - 1}] $index [expr {$index + 1}]] : $index}]
-        foreach k $taken {
-            if {$k < 0} continue
-            while {[llength $ends] <= $k} {lappend ends -1e9}
-            lset ends $k [expr {max([lindex $ends $k], $hi)}]
+        while {[llength $ends] <= $index} {lappend ends -1e9}
+        lset ends $index $hi
+        if {$quiet} {
+            while {[llength $upper] <= $index} {lappend upper -1e9}
+            lset upper $index $hi
         }
         dict set track_of $net $index
     }
@@ -534,13 +547,17 @@ foreach row $rows {
         lassign [dict get $extent $net] lo hi
         set ty [expr {$first + 0.8 * $index}]
         dict set tracks $net [list $ty $lo $hi]
-        rect metal4 [expr {$lo - 0.15}] [expr {$ty - 0.15}] [expr {max($hi + 0.15, $lo + 0.35)}] [expr {$ty + 0.15}]
+        rect [track_layer $net] [expr {$lo - 0.15}] [expr {$ty - 0.15}] [expr {max($hi + 0.15, $lo + 0.35)}] [expr {$ty + 0.15}]
     }
     foreach p $pins {
         lassign $p net px py
         set ty [lindex [dict get $tracks $net] 0]
         rect metal3 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$ty + 0.15}]
         square via3 $px $ty 0.1
+        if {[track_layer $net] eq "metal5"} {
+            rect metal4 [expr {$px - 0.15}] [expr {$ty - 0.25}] [expr {$px + 0.15}] [expr {$ty + 0.25}]
+            square via4 $px $ty 0.1
+        }
     }
     dict for {net track} $tracks {
         if {[dict exists $spines $net]} {
