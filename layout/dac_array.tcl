@@ -68,7 +68,9 @@ proc mos_size {l nf w} {
 
 # MOS with its drains strapped above the gates, sources below, gates on metal1.
 # Options: inner puts the drain on the inner strips of an even device, flip
-# brings the gate out on the right and the source on the left.
+# brings the gate out on the right and the source on the left, and tie joins
+# the source to the row's own supply without a stub (a PMOS on a metal2 bus
+# across its slot to the well tap, an NMOS down to the ptap strip).
 proc mos {x base type name w l nf drain gate source {options {}}} {
     set pitch [expr {$l + 0.38}]
     set finger [expr {double($w) / $nf}]
@@ -121,8 +123,15 @@ proc mos {x base type name w l nf drain gate source {options {}}} {
         set sx [expr {$last + 0.75}]
         rect metal2 [expr {[lindex $sources 0] - 0.1}] [expr {$bottom - 0.8}] [expr {$sx + 0.15}] [expr {$bottom - 0.5}]
     }
-    via2 $sx [expr {$bottom - 0.65}]
-    pin $source $sx [expr {$bottom - 0.65}]
+    if {"tie" ni $options} {
+        via2 $sx [expr {$bottom - 0.65}]
+        pin $source $sx [expr {$bottom - 0.65}]
+    } elseif {$type eq "p"} {
+        rect metal2 $x [expr {$bottom - 0.8}] [expr {$x + $nf * $pitch + 2.5}] [expr {$bottom - 0.5}]
+    } else {
+        square via1 $sx [expr {$bottom - 0.65}] 0.1
+        rect metal1 [expr {$sx - 0.15}] [expr {$base - 1.0}] [expr {$sx + 0.15}] [expr {$bottom - 0.5}]
+    }
 }
 
 proc res_size {w l} {
@@ -183,6 +192,11 @@ proc ntap {x base height} {
     rect ntapc [expr {$cx - 0.08}] [expr {$y0 + 0.15}] [expr {$cx + 0.08}] [expr {$y1 - 0.15}]
     via12 $cx [expr {$y1 + 0.4}]
     pin VDD $cx [expr {$y1 + 0.4}]
+
+    # bus for the tied PMOS sources beside it
+    rect metal1 [expr {$cx - 0.15}] $base [expr {$cx + 0.15}] [expr {$y0 + 0.2}]
+    square via1 $cx [expr {$base + 0.15}] 0.1
+    rect metal2 $x $base [expr {$x + 2.6}] [expr {$base + 0.3}]
 }
 
 # Slots are given as lists:
@@ -231,17 +245,17 @@ proc width_of {slots} {
 proc latch {i} {
     return [list \
         [list n MDNC$i 2 0.13 1 gc$i CB$i ndc$i flip] \
-        [list n MDMC$i 2 0.13 1 ndc$i gb$i VSS flip] \
-        [list n MDMB$i 2 0.13 1 ndb$i gc$i VSS flip] \
+        [list n MDMC$i 2 0.13 1 ndc$i gb$i VSS {flip tie}] \
+        [list n MDMB$i 2 0.13 1 ndb$i gc$i VSS {flip tie}] \
         [list n MDNB$i 2 0.13 1 gb$i C$i ndb$i flip]]
 }
 
 proc latch_pmos {i} {
     return [list \
-        [list p MDPC$i 2 0.13 1 gc$i CB$i VDD flip] \
-        [list p MDQC$i 2 0.13 1 gc$i gb$i VDD flip] \
-        [list p MDQB$i 2 0.13 1 gb$i gc$i VDD flip] \
-        [list p MDPB$i 2 0.13 1 gb$i C$i VDD flip]]
+        [list p MDPC$i 2 0.13 1 gc$i CB$i VDD {flip tie}] \
+        [list p MDQC$i 2 0.13 1 gc$i gb$i VDD {flip tie}] \
+        [list p MDQB$i 2 0.13 1 gb$i gc$i VDD {flip tie}] \
+        [list p MDPB$i 2 0.13 1 gb$i C$i VDD {flip tie}]]
 }
 
 # The cascodes take their drain on the middle strip, which halves the residue's
