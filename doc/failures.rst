@@ -651,13 +651,117 @@ within 1.5 mV (dac_mismatch at tt without mismatch). R and Iu therefore agree, a
 which was not checked further. The trim codes were searched on the schematic and have not been
 searched again on the extracted array.
 
-Path-2 step slower on the drawn DAC (open)
-------------------------------------------
+Path-2 step slower on the drawn DAC
+-----------------------------------
 
-On the extracted array path 2's step answers 3.44 clocks after the launch at tt, against 3.07 on the
-schematic with its wire estimates, and the rejection at a pairing of three clocks falls from 33.9 to 28.57 dB (path2_step at
-tt). The residue node carries 394 fF with its cascodes on and 215 fF with them off, against 233 and
-92 fF on the schematic, and 1 kOhm of rppd charges it, so the residue's time constant grew by about
-half. The floorplan already keeps the residue wiring to 134 and 138 fF (residue wiring above), so
-a faster step must come from the circuit, for example a smaller subtractor resistor or fewer
-cascode drains on the residue.
+On the first drawn array path 2's step answered 3.44 clocks after the launch at tt, against 3.07 on
+the schematic with its wire estimates, and the rejection at a pairing of three clocks fell from 33.9
+to 28.57 dB (path2_step at tt), under the 30 dB row. The residue node carried 394 fF with its
+cascodes on and 215 fF with them off, against 233 and 92 fF on the schematic. The cascode drains
+took the outer strips of their two fingers, so each residue net had twice the junction area it
+needed. Each residue stub rose 0.45 um from the gate stub of its own cascode, RESP and RESN coupled
+24 and 21 fF to their own gate lines, and a vcasp track two tracks below RESN added 9 fF more to
+RESN alone. The VSS track between the two residue tracks, 0.5 um from each, cost about 30 fF
+a side.
+
+We expected a slow tail from the gate lines, but the extracted step lagged the schematic's from its
+start. Two clocks after the launch it had reached 25% of its settled value, against 39% on the
+schematic (code 11, VCO table), while both still moved by about 1% between clocks 7 and 10. That
+points at the residue's time constant and at the switching path. Every switch gate line (gc, gb)
+carried 24 to 26 fF of wiring against the 3 fF estimate, up to 7.5 fF of it to the other line of its
+pair, which the 2 um latch devices drive the opposite way. Each attempt below keeps the changes
+before it.
+
+#. Cascode drains on the middle strip, gates brought out on the outer side of each cascode pair,
+   gate-line tracks at the bottom of each channel, residue tracks at the top with two free tracks
+   between them and one below, and the zone's spines in the order vcasp, RESP, RESN, vcasn, 4 um or
+   more apart.
+#. A free track on each side of every gc and gb track.
+#. Every latch device and switch brings its gate out on the side away from its drain.
+#. gc and gb on metal5 tracks, two tracks clear of any other metal5 track, which gives the channels
+   back the height that step 2 took.
+#. The latch's supply sources tied in place, so no VDD or VSS stub runs beside a gc or gb stub.
+
+.. list-table:: Extracted wiring (``layout/net_caps.py``) and path2_step at tt
+   :header-rows: 1
+
+   * - Array
+     - RESP, RESN wiring (fF)
+     - to VSS (fF)
+     - to own gate line (fF)
+     - to other gate line (fF)
+     - RESP to RESN (fF)
+     - gc, gb wiring (fF)
+     - rejection (dB)
+     - centroid (clocks)
+     - gain
+   * - first drawn
+     - 134.3, 138.0
+     - 62.9, 52.1
+     - 23.8, 20.7
+     - 1.2, 8.9
+     - 3.3
+     - 24.0 to 26.4
+     - 28.57
+     - 3.438
+     - 1.0200
+   * - 1
+     - 103.3, 100.6
+     - 34.3, 24.1
+     - 10.8, 10.5
+     - 1.4, 1.2
+     - 12.2
+     - 22.0 to 28.2
+     - 29.34
+     - 3.395
+     - 1.0198
+   * - 2
+     - 108.8, 105.5
+     - 36.6, 27.7
+     - 11.0, 10.7
+     - 1.4, 1.2
+     - 12.9
+     - 20.5 to 22.4
+     - 29.69
+     - 3.376
+     - 1.0198
+   * - 3
+     - 109.0, 105.5
+     - 36.7, 27.9
+     - 11.0, 10.7
+     - 1.4, 1.2
+     - 13.0
+     - 19.8 to 20.7
+     - 30.00
+     - 3.358
+     - 1.0204
+   * - 4
+     - 103.6, 100.3
+     - 34.1, 24.3
+     - 10.8, 10.5
+     - 1.4, 1.2
+     - 12.2
+     - 15.7 to 19.9
+     - 30.34
+     - 3.342
+     - 1.0201
+   * - 5
+     - 103.6, 100.3
+     - 34.1, 24.3
+     - 10.8, 10.5
+     - 1.4, 1.2
+     - 12.2
+     - 13.6 to 18.2
+     - 30.46
+     - 3.335
+     - 1.0202
+
+The residue node went from 394 and 215 fF to 322 and 171 fF with the first attempt and to 326 and
+170 fF with the last (dac_headroom at tt). The last array meets the row at tt with 0.46 dB to spare.
+Slow and fast were not run on it. Two things were tried on the extracted netlist alone and dropped.
+A VSS track between the residue tracks, with a free track on each side, gave the same differential
+load as three free tracks, within 2 fF, and residue spines on metal5 changed the residue wiring by
+less than 2 fF. What is left on each residue net is mostly in the cascodes themselves. Each adds
+2.5 fF to its source node (nxc, nxb) through its fingers and the stub beside its drain's, and
+about 0.75 fF to its gate line. Moving the gate stubs 0.5 um further out removed only 1.6 fF of
+that in all, so most of it lies inside the device.

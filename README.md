@@ -243,10 +243,24 @@ signs the cell off on its own (DRC, LVS and the dac_noise row).
 Each row sits on a ptap strip and has a routing channel above it. A MOS device has its drains
 strapped on metal2 above the gates, its sources below, and its gates strapped on metal1. Every
 terminal rises on a metal3 stub to a metal4 track in the channel, and nets whose tracks do not
-overlap share one. A net that leaves its row runs on a metal3 spine. RESP, RESN, vcasp and vcasn
-have their spines 3 um apart in a zone in the middle of the array, between the cascodes of the two
-units of each row, and every other spine runs right of the rows. RESP and RESN take the top two
-tracks of each channel with VSS between them, so no other stub crosses them and they do not couple.
+overlap share one. A net that leaves its row runs on a metal3 spine. The spines of vcasp, RESP, RESN
+and vcasn lie in that order in a 16 um zone in the middle of the array, between the cascodes of the
+two units of each row, at least 4 um apart, and every other spine runs right of the rows.
+
+The residue nets and the switch gate lines get their own routing rules, because the coupling that
+the plain scheme gave them slowed path 2's step (design failures). `layout/net_caps.py` sums the
+extracted capacitance between nets (for example `python3 layout/net_caps.py
+build/extracted/dac_array.spice RESP RESN gc0`), so a wiring change can be judged in seconds after
+`signoff extract signoff/dac_array.toml dac_array`.
+
+| Nets or devices | Rule |
+|---|---|
+| RESP, RESN | the top two tracks of each channel, with two free tracks between them and one below, so no other stub crosses them |
+| vcasp, vcasn | the bottom tracks of each channel |
+| cascodes | drain on the middle strip of the two fingers, gate brought out on the outer side of the pair |
+| gc, gb | metal5 tracks, with two tracks between any two metal5 tracks |
+| latch devices and switches | gate brought out on the side away from the drain |
+| latch supplies | PMOS sources on a metal2 bus to the well tap, NMOS sources straight down to the ptap strip, with no stubs |
 
 | Row, top to bottom | Contents |
 |---|---|
@@ -275,28 +289,31 @@ come from the extracted array unless marked, at the typical corner unless named.
 
 | Figure | Value | Command |
 |---|---|---|
-| area | 56016 um2 (187.6 by 298.5 um) | `signoff run signoff/dac_array.toml` |
-| wiring capacitance, all nets | 3196 fF | same |
+| area | 62116 um2 (191.6 by 324.1 um) | `signoff run signoff/dac_array.toml` |
+| wiring capacitance, all nets | 3147 fF | same |
 | DRC errors | 0 | same |
 | LVS | 274 devices and 37 ports match | same |
 | dac_noise at 85 C, tt, slow, fast (limit 80 uV) | 68.5, 73.6, 61.8 uV (schematic 68.8, 74.0, 62.0) | same |
-| RESP and RESN wiring | 134 and 138 fF, 3 fF between them | extracted netlist |
-| path-2 gain, trim code 8 | 1.0186 (schematic 1.001) | `signoff sim signoff/adc.toml path2 --corner tt` |
-| path-2 step: rejection, centroid after the launch, gain | 28.57 dB (limit 30), 3.44 clocks, 1.020 (schematic 33.9 dB and 3.07 clocks) | `signoff sim signoff/adc.toml path2_step --corner tt` |
-| converter staircase error, smallest saturation margin, power | 0.1625 LSB, 16.54 mV, 11.93 mW (schematic 0.25 LSB, 16.5 mV, 11.58 mW) | `signoff sim signoff/adc.toml converter --corner tt` |
+| RESP and RESN wiring | 103.6 and 100.3 fF | `layout/net_caps.py` on the extracted netlist |
+| of it to VSS, to their own gate line, to each other | 34.1 and 24.3 fF, 10.8 and 10.5 fF, 12.2 fF | same |
+| path-2 gain, trim code 8 | 1.0186 before the rewiring (schematic 1.001) | `signoff sim signoff/adc.toml path2 --corner tt` |
+| path-2 step: rejection, centroid after the launch, gain | 30.46 dB (limit 30), 3.335 clocks, 1.020 (schematic 33.9 dB and 3.07 clocks) | `signoff sim signoff/adc.toml path2_step --corner tt` |
+| converter staircase error, smallest saturation margin, power | 0.1625 LSB, 16.54 mV, 11.93 mW before the rewiring (schematic 0.25 LSB, 16.5 mV, 11.58 mW) | `signoff sim signoff/adc.toml converter --corner tt` |
 | sink and on-side cascode margin at a 0.38 V residue | 72.8 and 3.9 mV (schematic 72.8 and 3.9) | `signoff sim signoff/adc.toml dac_headroom --corner tt` |
 | smaller margin at 0.39 V | 11.9 mV (schematic 11.9) | same |
-| residue node capacitance, 14 cascodes on and off | 394 and 215 fF (schematic without the estimates 233 and 92) | same |
+| residue node capacitance, 14 cascodes on and off | 326 and 170 fF (schematic without the estimates 233 and 92) | same |
 
 The dac_headroom bench reads vdss from copies of unit 0's and unit 7's sink and on-side cascode,
 biased from the labelled nets, as the converter's probes do, because extraction renumbers the
-cell's own devices. The residue node more than doubles its capacitance, and path 2's step now
-answers 0.37 clock later, which leaves 28.57 dB of rejection at tt, under the 30 dB row. Path 2's
-gain rose by 1.8% at tt. With the word held still, the unit current and the residue voltages agree
-with the schematic within 0.04% and 1.5 mV (dac_mismatch at tt without mismatch), so the rise comes
-from the toggling word, most likely through the residue and gate-line wiring. The converter's power
-rose by 0.35 mW to 11.93 mW, close to the 12 mW limit. The trim codes were not searched again, and
-dac_step and every bench at slow and fast were not run on the extracted array (design failures).
+cell's own devices. The first drawn array put 394 fF on the residue node and 24 to 26 fF of wiring
+on each switch gate line, and path 2's step answered 0.37 clock later than on the schematic, which
+left 28.57 dB of rejection at tt. The wiring rules above bring the node to 326 fF and the gate lines
+to 14 to 18 fF, and the step now answers 3.335 clocks after the launch, which meets the 30 dB row at
+tt with 0.46 dB to spare. The design failures list the attempts. The converter's figures above are
+from the array before the rewiring and were not rerun, and its power was then 11.93 mW, close to
+the 12 mW limit. The trim codes were not searched again. dac_step does not run on the extracted
+array, because its deck probes the operating point of a cascode inside the cell, and no bench was
+run at slow or fast on the extracted array.
 
 ### Tap chains
 
