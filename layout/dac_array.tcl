@@ -515,17 +515,13 @@ foreach row $rows {
 
     # Metal4 tracks, shared by nets whose extents do not overlap. The cascode
     # gate lines take the bottom tracks and the residue nets the top ones, with
-    # VSS between them and a free track below, so that the gate lines stay
+    # two free tracks between them and one below, so that the gate lines stay
     # several tracks away and no other stub crosses a residue track.
-    set top {}
-    foreach net {RESN gap gap RESP} {
-        if {[dict exists $extent $net]} {lappend top $net}
-        if {$net eq "gap" && [dict exists $extent RESN]} {lappend top $net}
-    }
+    set residue [expr {[dict exists $extent RESP] || [dict exists $extent RESN]}]
     set gate_lines {}
     set others {}
     foreach item [lsort -real -index 1 [lmap net [dict keys $extent] {
-        if {$net in $top} continue
+        if {$net in {RESP RESN}} continue
         list $net [lindex [dict get $extent $net] 0]
     }]] {
         if {[lindex $item 0] in {vcasp vcasn}} {lappend gate_lines $item} else {lappend others $item}
@@ -549,10 +545,12 @@ foreach row $rows {
         }
         dict set track_of $net $index
     }
-    if {"RESP" in $top || "RESN" in $top} {lappend ends 1e9}
-    foreach net $top {
-        if {$net ne "gap"} {dict set track_of $net [llength $ends]}
+    if {$residue} {
         lappend ends 1e9
+        foreach net {RESN {} {} RESP} {
+            if {$net ne ""} {dict set track_of $net [llength $ends]}
+            lappend ends 1e9
+        }
     }
 
     set tracks [dict create]
