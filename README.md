@@ -255,7 +255,7 @@ build/extracted/dac_array.spice RESP RESN gc0`), so a wiring change can be judge
 
 | Nets or devices | Rule |
 |---|---|
-| RESP, RESN | the top two tracks of each channel, with two free tracks between them and one below, so no other stub crosses them |
+| RESP, RESN | RESP on the top track of each channel and RESN three tracks below it, with a free track under RESN, so no other stub crosses them |
 | vcasp, vcasn | the bottom tracks of each channel |
 | cascodes | drain on the middle strip of the two fingers, gate brought out on the outer side of the pair |
 | gc, gb | metal5 tracks, with two tracks between any two metal5 tracks |
@@ -312,8 +312,8 @@ to 14 to 18 fF, and the step now answers 3.335 clocks after the launch, which me
 tt with 0.46 dB to spare. The design failures list the attempts. The converter's figures above are
 from the array before the rewiring and were not rerun, and its power was then 11.93 mW, close to
 the 12 mW limit. The trim codes were not searched again. dac_step does not run on the extracted
-array, because its deck probes the operating point of a cascode inside the cell, and no bench was
-run at slow or fast on the extracted array.
+array, because its deck probes the operating point of a cascode inside the cell, and apart from
+dac_noise no bench was run at slow or fast on the extracted array.
 
 ### Tap chains
 
