@@ -651,6 +651,13 @@ within 1.5 mV (dac_mismatch at tt without mismatch). R and Iu therefore agree, a
 which was not checked further. The trim codes were searched on the schematic and have not been
 searched again on the extracted array.
 
+The rewiring under the path-2 step below does not bear that out. Three rewired arrays, whose residue
+wiring differs by less than 6 fF, read 1.0059, 1.008 and 1.0216 (the first, third and fifth
+attempts there, path2 at tt), while path2_step's settled gain stayed at 1.020 on all of them and on
+the first drawn array. The path2 bench's reading therefore moves by about 1% between netlists that
+differ only in small wiring changes, and a change of that size in it says little about the wiring.
+
+
 Path-2 step slower on the drawn DAC
 -----------------------------------
 

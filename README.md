@@ -296,7 +296,7 @@ come from the extracted array unless marked, at the typical corner unless named.
 | dac_noise at 85 C, tt, slow, fast (limit 80 uV) | 68.5, 73.6, 61.8 uV (schematic 68.8, 74.0, 62.0) | same |
 | RESP and RESN wiring | 103.6 and 100.3 fF | `layout/net_caps.py` on the extracted netlist |
 | of it to VSS, to their own gate line, to each other | 34.1 and 24.3 fF, 10.8 and 10.5 fF, 12.2 fF | same |
-| path-2 gain, trim code 8 | 1.0186 before the rewiring (schematic 1.001) | `signoff sim signoff/adc.toml path2 --corner tt` |
+| path-2 gain, trim code 8 | 1.0216, and 1.0186 before the rewiring (schematic 1.001) | `signoff sim signoff/adc.toml path2 --corner tt` |
 | path-2 step: rejection, centroid after the launch, gain | 30.46 dB (limit 30), 3.335 clocks, 1.020 (schematic 33.9 dB and 3.07 clocks) | `signoff sim signoff/adc.toml path2_step --corner tt` |
 | converter staircase error, smallest saturation margin, power | 0.1625 LSB, 16.54 mV, 11.93 mW before the rewiring (schematic 0.25 LSB, 16.5 mV, 11.58 mW) | `signoff sim signoff/adc.toml converter --corner tt` |
 | sink and on-side cascode margin at a 0.38 V residue | 72.8 and 3.9 mV (schematic 72.8 and 3.9) | `signoff sim signoff/adc.toml dac_headroom --corner tt` |
