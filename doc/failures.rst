@@ -629,11 +629,12 @@ Residue wiring four times the estimate
 The first floorplan of dac_array stacked the fourteen units in one column, put every net that leaves
 a row on a spine at the right edge, in alphabetical order, and gave each row's nets tracks in the
 same order. RESP and RESN then ran side by side over the whole array and carried 350 and 310 fF of
-wiring, 150 fF of it between the two, against the 30 fF estimate. The residue nets now take the top
-tracks of each channel with VSS between them, two units share a row, and the residue and cascode
-gate spines run 3 um apart in a zone between the two units' cascodes. That gives 134 and 138 fF,
-with 3 fF between them. The residue node still carries 394 fF with its cascodes on and 215 fF with
-them off (dac_headroom at tt on the extracted array), against 233 and 92 fF on the schematic.
+wiring, 150 fF of it between the two, against the 30 fF estimate. The residue nets then took the
+top tracks of each channel with VSS between them, two units came to share a row, and the residue
+and cascode gate spines ran 3 um apart in a zone between the two units' cascodes. That gave 134 and
+138 fF, with 3 fF between them, and the residue node still carried 394 fF with its cascodes on and
+215 fF with them off (dac_headroom at tt on the extracted array), against 233 and 92 fF on the
+schematic. The path-2 step below has the present wiring.
 
 Path-2 gain moved with the drawn DAC (open)
 -------------------------------------------
