@@ -666,16 +666,16 @@ On the first drawn array path 2's step answered 3.44 clocks after the launch at 
 the schematic with its wire estimates, and the rejection at a pairing of three clocks fell from 33.9
 to 28.57 dB (path2_step at tt), under the 30 dB row. The residue node carried 394 fF with its
 cascodes on and 215 fF with them off, against 233 and 92 fF on the schematic. The cascode drains
-took the outer strips of their two fingers, so each residue net had nearly twice the junction area it
-needed. Each residue stub rose 0.45 um from the gate stub of its own cascode, RESP and RESN coupled
+took the outer strips of their two fingers, so each residue net had nearly twice the junction area
+it needed. Each residue stub rose 0.45 um from the gate stub of its own cascode, RESP and RESN coupled
 24 and 21 fF to their own gate lines, and a vcasp track two tracks below RESN added 9 fF more to
 RESN alone. The VSS track between the two residue tracks, 0.5 um from each, cost about 30 fF
 a side.
 
 We expected a slow tail from the gate lines, but the extracted step lagged the schematic's from its
 start. Two clocks after the launch it had reached 25% of its settled value, against 39% on the
-schematic (code 11, in the VCO section's table), while both still moved by about 1% between clocks 7 and 10. That
-points at the residue's time constant and at the switching path. Every switch gate line (gc, gb)
+schematic (code 11, in the VCO section's table), while both still moved by about 1% between clocks
+7 and 10. That points at the residue's time constant and at the switching path. Every switch gate line (gc, gb)
 carried 24 to 26 fF of wiring against the 3 fF estimate, up to 7.5 fF of it to the other line of its
 pair, which the 2 um latch devices drive the opposite way. Each attempt below keeps the changes
 before it.
