@@ -675,10 +675,10 @@ a side.
 We expected a slow tail from the gate lines, but the extracted step lagged the schematic's from its
 start. Two clocks after the launch it had reached 25% of its settled value, against 39% on the
 schematic (code 11, in the VCO section's table), while both still moved by about 1% between clocks
-7 and 10. That points at the residue's time constant and at the switching path. Every switch gate line (gc, gb)
-carried 24 to 26 fF of wiring against the 3 fF estimate, up to 7.5 fF of it to the other line of its
-pair, which the 2 um latch devices drive the opposite way. Each attempt below keeps the changes
-before it.
+7 and 10. That points at the residue's time constant and at the switching path. Every switch gate
+line (gc, gb) carried 24 to 26 fF of wiring against the 3 fF estimate, up to 7.5 fF of it to the
+other line of its pair, which the 2 um latch devices drive the opposite way. Each attempt below
+keeps the changes before it.
 
 #. Cascode drains on the middle strip, gates brought out on the outer side of each cascode pair,
    gate-line tracks at the bottom of each channel, residue tracks at the top with two free tracks
