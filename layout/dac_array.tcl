@@ -66,8 +66,12 @@ proc mos_size {l nf w} {
     return [list [expr {$nf * $pitch + 2.5}] [expr {double($w) / $nf + 1.6}]]
 }
 
-# MOS with its drains strapped above the gates, sources below, gates on metal1
-proc mos {x base type name w l nf drain gate source} {
+# MOS with its drains strapped above the gates, sources below, gates on metal1.
+# Options: inner puts the drain on the inner strips of an even device, flip
+# brings the gate out on the right and the source on the left, and tie joins
+# the source to the row's own supply without a stub (a PMOS on a metal2 bus
+# across its slot to the well tap, an NMOS down to the ptap strip).
+proc mos {x base type name w l nf drain gate source {options {}}} {
     set pitch [expr {$l + 0.38}]
     set finger [expr {double($w) / $nf}]
     set cx [expr {$x + ($nf * $pitch + 2.5) / 2.0}]
@@ -77,11 +81,18 @@ proc mos {x base type name w l nf drain gate source} {
     set last [expr {$cx + $nf * $pitch / 2.0}]
     set top [expr {$cy + $finger / 2.0}]
     set bottom [expr {$cy - $finger / 2.0}]
+    set parity [expr {"inner" in $options ? 1 : 0}]
+    set flip [expr {"flip" in $options}]
 
     # gates
     set gy [expr {$top + 0.22}]
-    set gx [expr {$first - 0.75}]
-    rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.105}] [expr {$last - $pitch / 2.0 + 0.1}] [expr {$gy + 0.105}]
+    if {$flip} {
+        set gx [expr {$last + 0.75}]
+        rect metal1 [expr {$first + $pitch / 2.0 - 0.1}] [expr {$gy - 0.105}] [expr {$gx + 0.15}] [expr {$gy + 0.105}]
+    } else {
+        set gx [expr {$first - 0.75}]
+        rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.105}] [expr {$last - $pitch / 2.0 + 0.1}] [expr {$gy + 0.105}]
+    }
     via12 $gx $gy
     pin $gate $gx $gy
 
@@ -89,23 +100,38 @@ proc mos {x base type name w l nf drain gate source} {
     rect metal1 [expr {$first + $pitch / 2.0 - 0.2}] [expr {$bottom - 0.4}] [expr {$last - $pitch / 2.0 + 0.2}] [expr {$bottom - 0.115}]
 
     # drains up, sources down
+    set drains {}
+    set sources {}
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$first + $k * $pitch}]
-        if {$k % 2 == 0} {
+        if {$k % 2 == $parity} {
             rect metal2 [expr {$sx - 0.1}] $cy [expr {$sx + 0.1}] [expr {$top + 0.8}]
+            lappend drains $sx
         } else {
             rect metal2 [expr {$sx - 0.1}] [expr {$bottom - 0.8}] [expr {$sx + 0.1}] $cy
+            lappend sources $sx
         }
     }
-    # integer division on purpose: the last even strip is the last drain
-    set lastdrain [expr {$first + 2 * ($nf / 2) * $pitch}]
-    rect metal2 [expr {$first - 0.1}] [expr {$top + 0.5}] [expr {$lastdrain + 0.1}] [expr {$top + 0.8}]
-    via2 $first [expr {$top + 0.65}]
-    pin $drain $first [expr {$top + 0.65}]
-    set sx [expr {$last + 0.75}]
-    rect metal2 [expr {$first + $pitch - 0.1}] [expr {$bottom - 0.8}] [expr {$sx + 0.15}] [expr {$bottom - 0.5}]
-    via2 $sx [expr {$bottom - 0.65}]
-    pin $source $sx [expr {$bottom - 0.65}]
+    set dx [lindex $drains 0]
+    rect metal2 [expr {$dx - 0.1}] [expr {$top + 0.5}] [expr {[lindex $drains end] + 0.1}] [expr {$top + 0.8}]
+    via2 $dx [expr {$top + 0.65}]
+    pin $drain $dx [expr {$top + 0.65}]
+    if {$flip} {
+        set sx [expr {$first - 0.75}]
+        rect metal2 [expr {$sx - 0.15}] [expr {$bottom - 0.8}] [expr {[lindex $sources end] + 0.1}] [expr {$bottom - 0.5}]
+    } else {
+        set sx [expr {$last + 0.75}]
+        rect metal2 [expr {[lindex $sources 0] - 0.1}] [expr {$bottom - 0.8}] [expr {$sx + 0.15}] [expr {$bottom - 0.5}]
+    }
+    if {"tie" ni $options} {
+        via2 $sx [expr {$bottom - 0.65}]
+        pin $source $sx [expr {$bottom - 0.65}]
+    } elseif {$type eq "p"} {
+        rect metal2 $x [expr {$bottom - 0.8}] [expr {$x + $nf * $pitch + 2.5}] [expr {$bottom - 0.5}]
+    } else {
+        square via1 $sx [expr {$bottom - 0.65}] 0.1
+        rect metal1 [expr {$sx - 0.15}] [expr {$base - 1.0}] [expr {$sx + 0.15}] [expr {$bottom - 0.5}]
+    }
 }
 
 proc res_size {w l} {
@@ -166,6 +192,11 @@ proc ntap {x base height} {
     rect ntapc [expr {$cx - 0.08}] [expr {$y0 + 0.15}] [expr {$cx + 0.08}] [expr {$y1 - 0.15}]
     via12 $cx [expr {$y1 + 0.4}]
     pin VDD $cx [expr {$y1 + 0.4}]
+
+    # bus for the tied PMOS sources beside it
+    rect metal1 [expr {$cx - 0.15}] $base [expr {$cx + 0.15}] [expr {$y0 + 0.2}]
+    square via1 $cx [expr {$base + 0.15}] 0.1
+    rect metal2 $x $base [expr {$x + 2.6}] [expr {$base + 0.3}]
 }
 
 # Slots are given as lists:
@@ -213,21 +244,24 @@ proc width_of {slots} {
 
 proc latch {i} {
     return [list \
-        [list n MDNC$i 2 0.13 1 gc$i CB$i ndc$i] \
-        [list n MDMC$i 2 0.13 1 ndc$i gb$i VSS] \
-        [list n MDMB$i 2 0.13 1 ndb$i gc$i VSS] \
-        [list n MDNB$i 2 0.13 1 gb$i C$i ndb$i]]
+        [list n MDNC$i 2 0.13 1 gc$i CB$i ndc$i flip] \
+        [list n MDMC$i 2 0.13 1 ndc$i gb$i VSS {flip tie}] \
+        [list n MDMB$i 2 0.13 1 ndb$i gc$i VSS {flip tie}] \
+        [list n MDNB$i 2 0.13 1 gb$i C$i ndb$i flip]]
 }
 
 proc latch_pmos {i} {
     return [list \
-        [list p MDPC$i 2 0.13 1 gc$i CB$i VDD] \
-        [list p MDQC$i 2 0.13 1 gc$i gb$i VDD] \
-        [list p MDQB$i 2 0.13 1 gb$i gc$i VDD] \
-        [list p MDPB$i 2 0.13 1 gb$i C$i VDD]]
+        [list p MDPC$i 2 0.13 1 gc$i CB$i VDD {flip tie}] \
+        [list p MDQC$i 2 0.13 1 gc$i gb$i VDD {flip tie}] \
+        [list p MDQB$i 2 0.13 1 gb$i gc$i VDD {flip tie}] \
+        [list p MDPB$i 2 0.13 1 gb$i C$i VDD {flip tie}]]
 }
 
-proc steering {i} {
+# The cascodes take their drain on the middle strip, which halves the residue's
+# junction area, and bring their gates out on the outer sides of the pair, so
+# that each residue stub has its own gate line on one side only.
+proc steering {i {side right}} {
     if {$i < 7} {
         set casc [list RESP vcasp]
         set casb [list RESN vcasn]
@@ -235,12 +269,14 @@ proc steering {i} {
         set casc [list RESN vcasn]
         set casb [list RESP vcasp]
     }
+    set flipc [expr {$side eq "left" ? "inner flip" : "inner"}]
+    set flipb [expr {$side eq "left" ? "inner" : "inner flip"}]
     return [list \
         [list n MKAC$i 4 2 1 nxc$i vbn VSS] \
-        [list n MSWC$i 4 0.13 1 nxc$i gc$i ns$i] \
-        [list n MCASC$i 6 0.13 2 {*}$casc nxc$i] \
-        [list n MCASB$i 6 0.13 2 {*}$casb nxb$i] \
-        [list n MSWB$i 4 0.13 1 nxb$i gb$i ns$i] \
+        [list n MSWC$i 4 0.13 1 nxc$i gc$i ns$i flip] \
+        [list n MCASC$i 6 0.13 2 {*}$casc nxc$i $flipc] \
+        [list n MCASB$i 6 0.13 2 {*}$casb nxb$i $flipb] \
+        [list n MSWB$i 4 0.13 1 nxb$i gb$i ns$i flip] \
         [list n MKAB$i 4 2 1 nxb$i vbn VSS]]
 }
 
@@ -254,8 +290,8 @@ set sink_width [lindex [slot_size [unit_sink 0]] 0]
 set column1 [expr {1.5 + [width_of [concat [list [list ntap 2]] [latch_pmos 0] [list [list gap 1.5]] [latch 0] [list [list gap 1.5] [master_cascode 0]]]]}]
 set column2 [expr {$column1 + $sink_width}]
 set zone_left [expr {$column2 + $sink_width + [width_of [steering 0]] + 0.5}]
-set residue_spines {RESP vcasp vcasn RESN}
-set zone_right [expr {$zone_left + 3.0 * [llength $residue_spines]}]
+set zone_spines {vcasp 1.5 RESP 6.0 RESN 10.0 vcasn 14.5}
+set zone_right [expr {$zone_left + 16.0}]
 set column3 [expr {$zone_right + [width_of [steering 0]]}]
 set column4 [expr {$column3 + $sink_width}]
 
@@ -275,7 +311,7 @@ proc unit_row {r} {
     lappend rows [concat \
         [list [list ntap 2]] [latch_pmos $left] [list [list gap 1.5]] [latch $left] \
         [list [list gap 1.5] [master_cascode [expr {2 * $r + 1}]] [list at $column1]] \
-        $sinks_left [lreverse [steering $left]] \
+        $sinks_left [lreverse [steering $left left]] \
         [list [list at $zone_right]] [steering $right] $sinks_right \
         [list [master_cascode [expr {2 * $r + 2}]] [list gap 1.5]] [latch $right] \
         [list [list gap 1.5]] [latch_pmos $right] [list [list ntap 2]]]
@@ -387,10 +423,8 @@ foreach row $rows {
 }
 
 set spines [dict create]
-set x [expr {$zone_left + 1.5}]
-foreach net $residue_spines {
-    dict set spines $net [list $x 0.5 1e9 -1e9]
-    set x [expr {$x + 3.0}]
+dict for {net offset} $zone_spines {
+    dict set spines $net [list [expr {$zone_left + $offset}] 0.5 1e9 -1e9]
 }
 set x [expr {$right_edge + 2.0}]
 foreach net [lsort [dict keys $rows_of]] {
@@ -400,6 +434,23 @@ foreach net [lsort [dict keys $rows_of]] {
         dict set spines $net [list $x $width 1e9 -1e9]
         set x [expr {$x + $width / 2.0 + 1.0}]
     }
+}
+
+# The switch gate lines run on metal5, further from the substrate and from the other tracks.
+proc track_layer {net} {
+    return [expr {[regexp {^g[bc][0-9]+$} $net] ? "metal5" : "metal4"}]
+}
+
+proc track_free {ends index lo} {
+    return [expr {$index < 0 || $index >= [llength $ends] || [lindex $ends $index] <= $lo - 1.0}]
+}
+
+# Two metal5 tracks keep two tracks between them.
+proc upper_free {upper index lo} {
+    foreach k [list [expr {$index - 2}] [expr {$index - 1}] [expr {$index + 1}] [expr {$index + 2}]] {
+        if {![track_free $upper $k $lo]} {return 0}
+    }
+    return 1
 }
 
 # place the rows, each over its ptap strip and under its channel
@@ -463,30 +514,44 @@ foreach row $rows {
         }
     }
 
-    # Metal4 tracks, shared by nets whose extents do not overlap. The residue
-    # nets take the top tracks with VSS between them, so that no other stub
-    # crosses them and they do not couple to each other.
-    set top {}
-    foreach net {RESN VSS RESP} {
-        if {[dict exists $extent $net]} {lappend top $net}
-    }
-    set others [lsort -real -index 1 [lmap net [dict keys $extent] {
-        if {$net in $top} continue
+    # Metal4 tracks, shared by nets whose extents do not overlap. The cascode
+    # gate lines take the bottom tracks and the residue nets the top ones, with
+    # two free tracks between them and one below, so that the gate lines stay
+    # several tracks away and no other stub crosses a residue track.
+    set residue [expr {[dict exists $extent RESP] || [dict exists $extent RESN]}]
+    set gate_lines {}
+    set others {}
+    foreach item [lsort -real -index 1 [lmap net [dict keys $extent] {
+        if {$net in {RESP RESN}} continue
         list $net [lindex [dict get $extent $net] 0]
-    }]]
+    }]] {
+        if {[lindex $item 0] in {vcasp vcasn}} {lappend gate_lines $item} else {lappend others $item}
+    }
     set ends {}
+    set upper {}
     set track_of [dict create]
-    foreach item $others {
+    foreach item [concat $gate_lines $others] {
         set net [lindex $item 0]
         lassign [dict get $extent $net] lo hi
+        set quiet [expr {[track_layer $net] eq "metal5"}]
         set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] > $lo - 1.0} {incr index}
-        if {$index == [llength $ends]} {lappend ends $hi} else {lset ends $index $hi}
+        while {![track_free $ends $index $lo] || ($quiet && ![upper_free $upper $index $lo])} {
+            incr index
+        }
+        while {[llength $ends] <= $index} {lappend ends -1e9}
+        lset ends $index $hi
+        if {$quiet} {
+            while {[llength $upper] <= $index} {lappend upper -1e9}
+            lset upper $index $hi
+        }
         dict set track_of $net $index
     }
-    foreach net $top {
-        dict set track_of $net [llength $ends]
+    if {$residue} {
         lappend ends 1e9
+        foreach net {RESN {} {} RESP} {
+            if {$net ne ""} {dict set track_of $net [llength $ends]}
+            lappend ends 1e9
+        }
     }
 
     set tracks [dict create]
@@ -495,13 +560,17 @@ foreach row $rows {
         lassign [dict get $extent $net] lo hi
         set ty [expr {$first + 0.8 * $index}]
         dict set tracks $net [list $ty $lo $hi]
-        rect metal4 [expr {$lo - 0.15}] [expr {$ty - 0.15}] [expr {max($hi + 0.15, $lo + 0.35)}] [expr {$ty + 0.15}]
+        rect [track_layer $net] [expr {$lo - 0.15}] [expr {$ty - 0.15}] [expr {max($hi + 0.15, $lo + 0.35)}] [expr {$ty + 0.15}]
     }
     foreach p $pins {
         lassign $p net px py
         set ty [lindex [dict get $tracks $net] 0]
         rect metal3 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$ty + 0.15}]
         square via3 $px $ty 0.1
+        if {[track_layer $net] eq "metal5"} {
+            rect metal4 [expr {$px - 0.15}] [expr {$ty - 0.25}] [expr {$px + 0.15}] [expr {$ty + 0.25}]
+            square via4 $px $ty 0.1
+        }
     }
     dict for {net track} $tracks {
         if {[dict exists $spines $net]} {
