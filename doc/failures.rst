@@ -773,3 +773,18 @@ less than 2 fF. What is left on each residue net is mostly in the cascodes thems
 2.5 fF to its source node (nxc, nxb) through its fingers and the stub beside its drain's, and
 about 0.75 fF to its gate line. Moving the gate stubs 0.5 um further out removed only 1.6 fF of
 that in all, so most of it lies inside the device.
+
+IREF pin moved with the data on the drawn DAC
+---------------------------------------------
+
+On the first drawn array the converter's post script stopped at fast, because the IREF pin was
+still moving by more than 1% just before the staircase began. Averaged over a clock it moved by 5 to
+8 mV with the data, where the schematic held it within 0.3 mV. The pin is the master cascodes' gate,
+about 1 kOhm of rppd above vbn, and its wiring crossed the switch gate lines and the word lines (28 fF
+to the gc lines, 12 fF to the gb lines and 10 fF to the CB lines). Each unit that changes side then
+pushes a net charge into it, which leaves through the resistor within the clock, so its average over
+the clock does not depend on the pin's capacitance. The schematic's 70 fF wire estimate had hidden
+this. The rewiring of the switch gate lines (path-2 step above) cut the crossings to 6, 1 and 10 fF,
+and IREF also got 0.1 pF of cap_cmim inside dac_array against the peaks. The converter at fast then
+settled its bias lines in 10.8 ns, and IREF stays within 0.767 to 0.771 V over the staircase (clock
+averages, converter at fast on the extracted array).

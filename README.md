@@ -269,7 +269,7 @@ build/extracted/dac_array.spice RESP RESN gc0`), so a wiring change can be judge
 | units, r = 6 down to 0 | P unit r on the left and N unit r + 7 on the right, each with its latch, keep-alive sinks, switches and cascodes beside two sink columns, which hold its own sink and master element 2r + 1 or 2r + 2 |
 | bias legs, copy 0 | sinks IBC, master 0, dummy, IBF |
 | dummies | four dummy sinks |
-| capacitors | CVDEC, CDP, CDN |
+| capacitors | CVDEC, CDP, CDN, CIDEC |
 | resistors | RBIAS, the VCAS leg's resistors and the gate-line dividers left of the zone; RINP and RINN right of it |
 | VCAS leg | MVSINK, MVCAS, MVDIO, MVBOOST, MVPD, MVPO |
 
@@ -289,10 +289,10 @@ come from the extracted array unless marked, at the typical corner unless named.
 
 | Figure | Value | Command |
 |---|---|---|
-| area | 62116 um2 (191.6 by 324.1 um) | `signoff run signoff/dac_array.toml` |
-| wiring capacitance, all nets | 3147 fF | same |
+| area | 62270 um2 | `signoff run signoff/dac_array.toml` |
+| wiring capacitance, all nets | 3167 fF | same |
 | DRC errors | 0 | same |
-| LVS | 274 devices and 37 ports match | same |
+| LVS | 275 devices and 37 ports match | same |
 | dac_noise at 85 C, tt, slow, fast (limit 80 uV) | 68.5, 73.6, 61.8 uV (schematic 68.8, 74.0, 62.0) | same |
 | RESP and RESN wiring | 103.6 and 100.3 fF | `layout/net_caps.py` on the extracted netlist |
 | of it to VSS, to their own gate line, to each other | 34.1 and 24.3 fF, 10.8 and 10.5 fF, 12.2 fF | same |
