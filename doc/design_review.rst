@@ -105,8 +105,8 @@ configuration (signoff/pending).
        clean, but the only configuration is of kind models, which judges the schematic.
      - high
      - A second configuration of kind analog for dac_array, with DRC, LVS and the 80 uV dac_noise row
-       on its extracted netlist.
-     - Waits for the layout. It stands in the pending list.
+       on its extracted netlist. Every bench of the converter simulates the extracted array.
+     - ``signoff run signoff/dac_array.toml`` in CI (DRC, LVS, dac_noise 73.6 uV at slow and 85 C).
    * - C1
      - Each unit's switch pair has a common node of 20 to 30 fF that is carried between the residue
        nodes when the unit changes side. About seven units change side a clock, in proportion to the
