@@ -408,6 +408,7 @@ show its spectrum's shape. The encoder is not co-simulated.
 | 592a99f, split-gate DAC with local switch inverters, present VCO, code 18, words paired at two clocks | 42.7 dB | 42.7 dB | 47.6 dB | 48.0 dB | 5642 s |
 | the same run, words paired at five clocks (the encoder's present pairing, applied by the post script) | 43.6 dB | 43.9 dB | 47.6 dB | 48.0 dB | same run |
 | cells and tt code of f4e1cb1 (latched DAC switch drivers, present VCO, code 8, words paired at five clocks) | 59.9 dB | 60.8 dB | 39.8 dB | 42.4 dB | 6143 s |
+| c415eff, first drawn dac_array (extracted), code 8 | 45.3 dB | 48.3 dB | 38.8 dB | 42.8 dB | 7570 s |
 
 The first record missed the 55 dB aim by far. Its coarse word had a flat noise floor instead of a
 first-order shaped one, which led to the shorted tap chain of the design failures. With the chain
@@ -427,7 +428,7 @@ unit changing side. The local switch inverters leave both switches of a unit off
 each change (DAC unit, below). The pairing moved from two to five clocks after this run, and its
 words were posted both ways.
 
-The record with the present cells gives 59.9 dB SNDR and 60.8 dB SFDR for the sum (third harmonic
+The record with the cells of f4e1cb1 and the DAC's schematic gives 59.9 dB SNDR and 60.8 dB SFDR for the sum (third harmonic
 -60.8 dBc), above the 55 dB aim, while the coarse word alone gives 39.8 dB and the fine word 22.4 dB
 against its own small fundamental. It ran in a merge of the same cells before f4e1cb1 was committed
 (its cells.spice, quantizer and tt code equal those of the sign-off run). The same fit of the
@@ -435,6 +436,16 @@ per-clock residue now leaves a third harmonic of 0.28 mV, where 592a99f left 2.3
 switch drivers removed most of the data-dependent load. The coarse word is worse than in the record
 of 592a99f (39.8 against 47.6 dB). The VCO and its code changed between the two records, and the
 cause of the coarse word's loss was not examined; path 2 cancels it in the sum.
+
+The record on the first drawn array (revision c415eff, its extracted netlist, code 8, which gave a
+path-2 gain of 1.019 there) falls to 45.3 dB for the sum, limited by its third harmonic (-48.3 dBc),
+while the coarse word keeps 38.8 dB. The same fit of the per-clock residue leaves 1.15 mV of third
+harmonic, and 0.24 mV once the number of units changing side in each clock is in the fit, so the
+drawn array's wiring brought back a load on the residue that changes with the data. That array's
+residue lines coupled 24 and 21 fF to their own cascode gate lines and RESN 9 fF more to vcasp, and
+its switch gate lines carried 24 to 26 fF each. The rewired array (DAC array layout, above) cut these
+to 11, 11, 1 and 14 to 18 fF. Its full record was not run in this revision, because one record takes
+over two hours on one core.
 
 ### Crossed corners
 
