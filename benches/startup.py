@@ -10,8 +10,8 @@ import measure
 import startup_post
 
 CASES = range(4)
-# two runs at a time, so that a sign-off run on eight cores is not held up by this bench alone
-WORKERS = 2
+# all four cases side by side: with the extracted DAC the two 1 us ramps take about 30 minutes each
+WORKERS = 4
 LOOP = "foreach case 0 1 2 3"
 
 
