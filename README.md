@@ -33,38 +33,40 @@ the fine V-to-I follows), and their count is captured two clocks after that (pat
 
 ## Results
 
-Figures from the schematic (xschem leaf cells with estimated wire loads, SPICE levels above them),
-with the trim codes 8 (tt), 23 (slow) and 1 (fast). CI is the sign-off run of revision f4e1cb1 on a
-clean clone (`.ci/run` with an empty HOME), which ended SIGNOFF OPEN with every missed row in
-`signoff/pending`. None of these figures comes from an extracted layout or from the model. Since
-that run dac_array has been drawn, and every bench now simulates its extracted netlist, so the next
-CI run will differ. The drawn array's own figures are under DAC array layout below.
+Figures from the extracted dac_array (the Magic netlist with its wiring capacitance) and the
+schematics of the other cells, with the trim codes 7 (tt), 21 (slow) and 0 (fast). None comes from
+the model yet. CI is the sign-off run of revision 574d056 on a clean clone (`.ci/run` with an empty
+HOME). It ended SIGNOFF FAIL, because the startup bench at fast had not finished within its
+45-minute time-out. Every other missed row stands in `signoff/pending`, and
+`signoff/dac_array.toml` ended SIGNOFF PASS. The startup bench now runs its four cases side by side
+with a 60-minute time-out (revision c976e26); its fast figure below is from `signoff sim
+signoff/adc.toml startup --corner fast` on that revision, and the whole of CI has not been run again.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | staircase_tt, staircase | at most 0.5 LSB | 0.25 | 0.24 | 0.23 | converter |
-| vco_range | 50 to 640 MHz | 170.3 to 656.0 (open) | 88.2 to 539.4 | 198.4 to 698.7 (open) | vco |
-| path2_gain | 0.97 to 1.03 | 1.001 | 0.991 | 1.004 | path2 |
-| vtoi_stability | at least 45 deg | 73.9 | 72.3 | 81.3 | vtoi_loop |
-| startup | at most 100 ns | 18.0 | 25.9 | 14.4 | startup |
-| dac_noise (85 C) | at most 80 uV | 68.8 | 74.0 | 62.0 | dac_noise |
-| dac_mismatch | sigma/mean at most 3% | 1.52% (30 samples) | | | dac_mismatch |
-| dac_headroom | at least 0 mV at slow | 16.5 | 24.6 | -1.6 (row not at fast) | converter |
-| power | at most 12 mW at tt | 11.58 | 9.11 | 15.01 | converter |
-| path2_rejection (project) | at least 30 dB | 33.9 | 25.6 (open) | 32.2 | path2_step |
-| trim_headroom (project) | code 2 to 29 | 8 | 23 | 0 (open, listed 1) | trim |
+| vco_range | 50 to 640 MHz | 174.2 to 651.5 (open) | 94.8 to 534.2 | 200.8 to 691.5 (open) | vco |
+| path2_gain | 0.97 to 1.03 | 0.991 | 0.990 | 0.986 | path2 |
+| vtoi_stability | at least 45 deg | 73.8 | 72.1 | 81.1 | vtoi_loop |
+| startup | at most 100 ns | 19.6 | 29.2 | STARTUP_FAST | startup |
+| dac_noise (85 C) | at most 80 uV | 68.5 | 73.6 | 61.8 | dac_noise |
+| dac_mismatch | sigma/mean at most 3% | 1.06% (30 samples) | | | dac_mismatch |
+| dac_headroom | at least 0 mV at slow | 24.3 | 12.5 | 8.8 (row not at fast) | converter |
+| power | at most 12 mW at tt | 11.76 | 9.26 | 15.18 | converter |
+| path2_rejection (project) | at least 30 dB | 31.6 | 21.6 (open) | 31.0 | path2_step |
+| trim_headroom (project) | code 2 to 29 | 7 | 22 | 0 (open) | trim |
 
-All figures are from that CI run. The sign-off step took 3124 s on eight cores while one transistor
-sine record ran beside it, over the 30-minute aim. The encoder pairs the coarse word with the fine
-word five clocks later, and the staircase window starts six clocks after each level (three pipeline
-clocks and three clocks of fine path). The converter at slow reads its four levels at 10.38, 13.38,
-16.00 and 18.13 codes, where the sign-off run of 592a99f read 14.0 for the first (a dead first level,
-see the design failures on the samplers' threshold). The residue stays within 0.359 to 0.680 V at
-slow. The slow path-2 step answers 3.59 clocks after the
-launch, which leaves 25.6 dB at a pairing of three clocks. At fast the trim search ends at code 0,
-whose gain is 0.980, and code 1 is listed. The coarse ring passes 640 MHz at the top of full scale
-at tt and fast, and an overload is not clipped. Rows marked open stand in `signoff/pending` with
-their reasons and attempts.
+All figures but fast start-up are from that CI run, whose sign-off step took 4280 s on eight cores
+while a shortened transistor sine record ran beside it, over the 30-minute aim. The encoder pairs the
+coarse word with the fine word five clocks later, and the staircase window starts six clocks after
+each level (three pipeline clocks and three clocks of fine path). On the schematic DAC (revision
+f4e1cb1) path2_rejection read 33.9, 25.6 and 32.2 dB. On the drawn array the slow path-2 step
+answers 3.81 clocks after the launch with a settled gain of 0.950, where the path2 bench reads 0.990
+with the same code, which leaves 21.6 dB at a pairing of three clocks. The trim search chose 22 at
+slow on the final array, and 21, chosen on the first drawn array, is listed (path2 reads 0.990 with
+it). At fast the search ends at code 0. The coarse ring passes 640 MHz at the top of full scale at
+tt and fast, and an overload is not clipped. Rows marked open stand in `signoff/pending` with their
+reasons and attempts.
 
 ### VCO
 
@@ -445,7 +447,13 @@ drawn array's wiring brought back a load on the residue that changes with the da
 residue lines coupled 24 and 21 fF to their own cascode gate lines and RESN 9 fF more to vcasp, and
 its switch gate lines carried 24 to 26 fF each. The rewired array (DAC array layout, above) cut these
 to 11, 11, 1 and 14 to 18 fF. Its full record was not run in this revision, because one record takes
-over two hours on one core.
+over two hours on one core. A shortened record was run by hand instead, from the sine deck of
+`make sine` with 512 samples and one cycle of the tone (2.5 MHz), the extracted netlist of revision
+c6993a6 (the rewired array with 0.1 pF on IREF) and code 7, about 65 minutes. Its post is the sine
+post script with those two numbers changed. The sum gives 53.3 dB SNDR and 59.0 dB SFDR (third
+harmonic -59.0 dBc), the coarse word 44.7 dB and the fine word 23.3 dB. The third harmonic fell by
+11 dB against the first drawn array. The SNDR is still under the 55 dB aim, and it is not directly
+comparable with the full records above (another tone and half the samples).
 
 ### Crossed corners
 
