@@ -40,7 +40,7 @@ HOME). It ended SIGNOFF FAIL, because the startup bench at fast had not finished
 45-minute time-out. Every other missed row stands in `signoff/pending`, and
 `signoff/dac_array.toml` ended SIGNOFF PASS. The startup bench now runs its four cases side by side
 with a 60-minute time-out (revision c976e26); its fast figure below is from `signoff sim
-signoff/adc.toml startup --corner fast` on that revision, and the whole of CI has not been run again.
+signoff/adc.toml startup --corner fast` on that revision (1280 s), and the whole of CI has not been run again.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ signoff/adc.toml startup --corner fast` on that revision, and the whole of CI ha
 | vco_range | 50 to 640 MHz | 174.2 to 651.5 (open) | 94.8 to 534.2 | 200.8 to 691.5 (open) | vco |
 | path2_gain | 0.97 to 1.03 | 0.991 | 0.990 | 0.986 | path2 |
 | vtoi_stability | at least 45 deg | 73.8 | 72.1 | 81.1 | vtoi_loop |
-| startup | at most 100 ns | 19.6 | 29.2 | STARTUP_FAST | startup |
+| startup | at most 100 ns | 19.6 | 29.2 | 15.2 | startup |
 | dac_noise (85 C) | at most 80 uV | 68.5 | 73.6 | 61.8 | dac_noise |
 | dac_mismatch | sigma/mean at most 3% | 1.06% (30 samples) | | | dac_mismatch |
 | dac_headroom | at least 0 mV at slow | 24.3 | 12.5 | 8.8 (row not at fast) | converter |
