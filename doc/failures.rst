@@ -788,3 +788,12 @@ this. The rewiring of the switch gate lines (path-2 step above) cut the crossing
 and IREF also got 0.1 pF of cap_cmim inside dac_array against the peaks. The converter at fast then
 settled its bias lines in 10.8 ns, and IREF stays within 0.767 to 0.771 V over the staircase (clock
 averages, converter at fast on the extracted array).
+
+Start-up bench outlasted its time-out on the extracted DAC
+----------------------------------------------------------
+
+The sign-off run of 574d056 stopped the startup bench at fast after its 45 minutes. On the extracted
+array each 1 us supply ramp takes about 29 minutes at fast, and the bench ran two of its four cases
+at a time, so the corner needed about 45 minutes in all. The four cases now run side by side with a
+60-minute time-out, and the bench alone at fast finished in 1280 s (15.17 ns). A whole sign-off run
+with this change has not been made.
