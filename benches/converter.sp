@@ -1,4 +1,4 @@
-Converter at four DC levels, from a supply ramp, with the encoder co-simulated
+Converter at four DC levels and at 0 V, from a supply ramp, with the encoder co-simulated
 
 .include $ROOT/spice/adc.spice
 .include $ROOT/spice/quantizer.spice
@@ -13,6 +13,9 @@ Converter at four DC levels, from a supply ramp, with the encoder co-simulated
 .param level1 = -0.3
 .param level2 = 0.3
 .param level3 = 0.9
+.param level4 = 0
+.param step_start = 52
+.param zero_start = 56
 
 * supply ramp, no initial condition
 vdd VDD 0 pwl(0 0 2n {vdd})
@@ -26,8 +29,10 @@ vck ck_source 0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
 rck ck_source CKIN 50
 
 * input: -0.9, -0.3, 0.3 and 0.9 of full scale, 12 clocks each, changing between clock edges
-vinp inp_source 0 pwl(0 {0.85 + level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk - 50p} {0.85 + level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk + 50p} {0.85 + level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk - 50p} {0.85 + level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk + 50p} {0.85 + level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk - 50p} {0.85 + level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk + 50p} {0.85 + level3*full_scale/2})
-vinn inn_source 0 pwl(0 {0.85 - level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk - 50p} {0.85 - level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk + 50p} {0.85 - level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk - 50p} {0.85 - level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk + 50p} {0.85 - level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk - 50p} {0.85 - level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk + 50p} {0.85 - level3*full_scale/2})
+* The 0 V level is for power alone. Once the last averaged code has been counted, the input steps
+* back to 0.3 and four clocks later to 0, so the residue moves no further than on the staircase.
+vinp inp_source 0 pwl(0 {0.85 + level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk - 50p} {0.85 + level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk + 50p} {0.85 + level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk - 50p} {0.85 + level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk + 50p} {0.85 + level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk - 50p} {0.85 + level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk + 50p} {0.85 + level3*full_scale/2} {(first_edge + step_start - 0.5)*tclk - 50p} {0.85 + level3*full_scale/2} {(first_edge + step_start - 0.5)*tclk + 50p} {0.85 + level2*full_scale/2} {(first_edge + zero_start - 0.5)*tclk - 50p} {0.85 + level2*full_scale/2} {(first_edge + zero_start - 0.5)*tclk + 50p} {0.85 + level4*full_scale/2})
+vinn inn_source 0 pwl(0 {0.85 - level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk - 50p} {0.85 - level0*full_scale/2} {(first_edge + 12 - 0.5)*tclk + 50p} {0.85 - level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk - 50p} {0.85 - level1*full_scale/2} {(first_edge + 24 - 0.5)*tclk + 50p} {0.85 - level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk - 50p} {0.85 - level2*full_scale/2} {(first_edge + 36 - 0.5)*tclk + 50p} {0.85 - level3*full_scale/2} {(first_edge + step_start - 0.5)*tclk - 50p} {0.85 - level3*full_scale/2} {(first_edge + step_start - 0.5)*tclk + 50p} {0.85 - level2*full_scale/2} {(first_edge + zero_start - 0.5)*tclk - 50p} {0.85 - level2*full_scale/2} {(first_edge + zero_start - 0.5)*tclk + 50p} {0.85 - level4*full_scale/2})
 rsp inp_source INP 25
 rsn inn_source INN 25
 
@@ -96,9 +101,10 @@ save v(xadc.xdac.ns10) @n.xsp10.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc10) @n.
 save v(xadc.xdac.ns11) @n.xsp11.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc11) @n.xsp11.xcasc.nsg13_lv_nmos[vdss] @n.xsp11.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb11) @n.xsp11.xcasb.nsg13_lv_nmos[vdss] @n.xsp11.xcasb.nsg13_lv_nmos[ids]
 save v(xadc.xdac.ns12) @n.xsp12.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc12) @n.xsp12.xcasc.nsg13_lv_nmos[vdss] @n.xsp12.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb12) @n.xsp12.xcasb.nsg13_lv_nmos[vdss] @n.xsp12.xcasb.nsg13_lv_nmos[ids]
 save v(xadc.xdac.ns13) @n.xsp13.xsink.nsg13_lv_nmos[vdss] v(xadc.xdac.nxc13) @n.xsp13.xcasc.nsg13_lv_nmos[vdss] @n.xsp13.xcasc.nsg13_lv_nmos[ids] v(xadc.xdac.nxb13) @n.xsp13.xcasb.nsg13_lv_nmos[vdss] @n.xsp13.xcasb.nsg13_lv_nmos[ids]
-* the staircase starts at edge 21, once the bias lines and REF are up at slow, and the last frame that
-* holds its last averaged sample falls at about 66.1 ns (a test reads this line)
-tran 20p 66.5n
+* the staircase starts at edge 21, once the bias lines and REF are up at slow, the last frame that
+* holds its last averaged sample falls at about 66.1 ns, and the 0 V level's last averaged clock ends
+* at edge 88, 68.75 ns (a test reads this line)
+tran 20p 69n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

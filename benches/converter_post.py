@@ -12,6 +12,11 @@ LEVELS = [-0.9, -0.3, 0.3, 0.9]
 CLOCKS_PER_LEVEL = 12
 AVERAGED = 8
 
+# Each level's power is averaged over the last eight whole clocks of the level. A level is keyed by
+# its value and the clock, counted from FIRST_EDGE, half a period before which the input reaches it.
+# The 0 V level follows the staircase (converter.sp, zero_start).
+POWER_LEVELS = [(-0.9, 0), (-0.3, 12), (0.3, 24), (0.9, 36), (0.0, 56)]
+
 # bias lines and the samplers' thresholds
 BIAS_LINES = ("v(iref)", "v(xadc.xdac.vbn)", "v(xadc.ibc)", "v(xadc.ibf)", "v(xadc.xqc.cm)", "v(xadc.xqf.cm)",
               "v(xadc.xqc.ref)", "v(xadc.xqf.ref)")
@@ -33,6 +38,19 @@ def latency():
 
 def level_means(codes):
     return measure.level_means(codes, FIRST_EDGE + latency(), len(LEVELS), CLOCKS_PER_LEVEL, AVERAGED)
+
+
+def level_powers(vdd, time, clock_edges, currents):
+    """Power of each input level in POWER_LEVELS, in mW; currents are the four delivered currents."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    powers = []
+    for _, start in POWER_LEVELS:
+        last = FIRST_EDGE + start + CLOCKS_PER_LEVEL - 1
+        if last >= clock_edges.size:
+            raise measure.MeasureError(f"the run ends before clock edge {last}")
+        window = (time >= clock_edges[last - AVERAGED]) & (time <= clock_edges[last])
+        powers.append(measure.power_mw(vdd, time[window], *(current[window] for current in currents)))
+    return powers
 
 
 def main(folder, vdd):
@@ -58,14 +76,8 @@ def main(folder, vdd):
 
     window = bias_time >= staircase_start
     residues = np.concatenate([measure.column(bias, "v(xadc.resp)")[window], measure.column(bias, "v(xadc.resn)")[window]])
-    power = measure.power_mw(
-        vdd,
-        bias_time[window],
-        -measure.column(bias, "i(vdd)")[window],
-        -measure.column(bias, "i(vinp)")[window],
-        -measure.column(bias, "i(vinn)")[window],
-        -measure.column(bias, "i(viref)")[window],
-    )
+    currents = [-measure.column(bias, name) for name in ("i(vdd)", "i(vinp)", "i(vinn)", "i(viref)")]
+    powers = level_powers(vdd, bias_time, clock_edges, currents)
 
     margin_time = measure.column(margin, "time")
     inside = margin_time >= staircase_start
@@ -88,7 +100,9 @@ def main(folder, vdd):
     print(f"staircase_error_lsb = {error:.4f}")
     print(f"bias_settle_ns = {settle * 1e9:.3f}")
     print(f"sat_margin_mv = {sat_margin * 1e3:.2f}")
-    print(f"power_mw = {power:.3f}")
+    for (level, _), power in zip(POWER_LEVELS, powers):
+        print(f"power_{'m' if level < 0 else 'p'}{abs(level):.1f}".replace(".", "") + f"_mw = {power:.3f}")
+    print(f"power_mw = {max(powers):.3f}")
     print(f"residue_min_v = {residues.min():.4f}")
     print(f"residue_max_v = {residues.max():.4f}")
 

@@ -121,6 +121,64 @@ def test_staircase_window_does_not_move_with_the_coarse_delay(monkeypatch, coars
     assert converter_post.level_means(staircase_codes()) == pytest.approx([4, 10, 18, 24])
 
 
+def level_power_run(level_currents, spike=0.0):
+    """Supply current that takes a given value in each power level's second half.
+
+    The first four clocks after each change carry an extra spike, which the window must leave out.
+    Clock edges every 1 ns from edge 0, 20 time points a clock.
+    """
+    period = 1e-9
+    edges = np.arange(converter_post.FIRST_EDGE + 100) * period
+    time = np.arange(0, edges[-1], period / 20)
+    supply = np.zeros_like(time)
+    for (_, start), current in zip(converter_post.POWER_LEVELS, level_currents):
+        first = converter_post.FIRST_EDGE + start
+        supply[(time >= edges[first] - period / 2) & (time < edges[first + 12] - period / 2)] = current
+        supply[(time >= edges[first] - period / 2) & (time < edges[first + 3])] += spike
+    zeros = np.zeros_like(time)
+    return time, edges, [supply, zeros, zeros, zeros]
+
+
+def test_level_powers_known_answer():
+    currents = [1e-3, 2e-3, 3e-3, 4e-3, 10e-3]
+    time, edges, supply = level_power_run(currents, spike=50e-3)
+    powers = converter_post.level_powers(1.2, time, edges, supply)
+    assert powers == pytest.approx([1.2, 2.4, 3.6, 4.8, 12.0], rel=2e-3)
+
+
+@pytest.mark.parametrize("worst", [0, 4])
+def test_level_powers_keep_each_level_apart(worst):
+    # the worst level is first or last, so a max taken over a shifted window would be caught
+    currents = [2e-3] * 5
+    currents[worst] = 9e-3
+    time, edges, supply = level_power_run(currents)
+    powers = converter_post.level_powers(1.0, time, edges, supply)
+    assert max(powers) == pytest.approx(9.0, rel=2e-3)
+    assert int(np.argmax(powers)) == worst
+
+
+def test_level_powers_fail_on_a_short_run():
+    time, edges, supply = level_power_run([1e-3] * 5)
+    last = converter_post.FIRST_EDGE + converter_post.POWER_LEVELS[-1][1] + 11
+    with pytest.raises(measure.MeasureError):
+        converter_post.level_powers(1.2, time, edges[:last], supply)
+
+
+def test_converter_deck_zero_level_matches_the_post():
+    deck = (ROOT / "benches" / "converter.sp").read_text()
+    step = re.search(r"^\.param step_start = (\d+)\s*$", deck, re.M)
+    zero = re.search(r"^\.param zero_start = (\d+)\s*$", deck, re.M)
+    tran = re.search(r"^tran\s+\S+\s+([\d.]+)n\s*$", deck, re.M)
+    assert step and zero and tran, "the converter deck's 0 V level is not where the test reads it"
+    assert converter_post.POWER_LEVELS[-1] == (0.0, int(zero.group(1)))
+    # the input leaves the last level after the count window of the last averaged code, which closes two clocks before
+    # that code's edge
+    last_code = converter_post.FIRST_EDGE + converter_post.latency() + 36 + 11
+    assert converter_post.FIRST_EDGE + int(step.group(1)) - 0.5 > last_code - 2
+    last_edge = converter_post.FIRST_EDGE + int(zero.group(1)) + 11
+    assert float(tran.group(1)) > last_edge * 1e3 / 1280 + 0.1
+
+
 import sine_post  # noqa: E402
 
 
