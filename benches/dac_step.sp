@@ -54,12 +54,13 @@ xibc IBC IBC VDD VDD sg13_lv_pmos w=8u l=1u ng=2 m=1
 xdac VDD 0 INP INN RESP RESN IREF
 + C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 CB0 CB1 CB2 CB3 CB4 CB5 CB6 CB7 CB8 CB9 CB10 CB11 CB12 CB13 IBC IBF dac_array
 
-* fine quantizer input: both rings and the common-mode divider of their replicas, as in
+* fine quantizer input: both rings, their replica and its common-mode divider, as in
 * spice/quantizer.spice; the taps drive nothing, which does not reach the residue
 xrcm1 RESP cm 0 rhigh w=0.5e-6 l=6.8e-6 m=1 b=0
 xrcm2 RESN cm 0 rhigh w=0.5e-6 l=6.8e-6 m=1 b=0
-xvp VDD 0 RESP cm IBF T0 T1 T2 T3 T4 p1 p2 p3 p4 p5 p6 p7 vco
-xvn VDD 0 RESN cm IBF T0 T1 T2 T3 T4 n1 n2 n3 n4 n5 n6 n7 vco
+xvp VDD 0 RESP IBF T0 T1 T2 T3 T4 p1 p2 p3 p4 p5 p6 p7 db vb nb1 vco
+xvn VDD 0 RESN IBF T0 T1 T2 T3 T4 n1 n2 n3 n4 n5 n6 n7 db vb_n nb1_n vco
+xrep VDD 0 cm vb nb1 T0 T1 T2 T3 T4 db vco_replica
 
 * wire estimates as in the converter
 cwrp RESP 0 20f

@@ -1,4 +1,4 @@
-Start-up of the self-biased blocks: four VCOs with their sensors and the DAC bias, from a supply ramp
+Start-up of the self-biased blocks: four VCOs and two replicas with their sensors and the DAC bias, from a supply ramp
 
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/trim_codes.spice
@@ -44,8 +44,9 @@ xm7 VSS T7 VSS VSS sg13_lv_nmos w=3u l=0.3u ng=1 m=1
 * ring section of a quantizer, node names as in quantizer.spice
 .subckt ring_pair VDD VSS INP INN IBIAS T0 T1 T2 T3 T4
 xcm VSS INP INN cm common_mode
-xvp VDD VSS INP cm IBIAS T0 T1 T2 T3 T4 p1 p2 p3 p4 p5 p6 p7 vco
-xvn VDD VSS INN cm IBIAS T0 T1 T2 T3 T4 n1 n2 n3 n4 n5 n6 n7 vco
+xvp VDD VSS INP IBIAS T0 T1 T2 T3 T4 p1 p2 p3 p4 p5 p6 p7 db vb nb1 vco
+xvn VDD VSS INN IBIAS T0 T1 T2 T3 T4 n1 n2 n3 n4 n5 n6 n7 db vb_n nb1_n vco
+xrep VDD VSS cm vb nb1 T0 T1 T2 T3 T4 db vco_replica
 xlp p1 p2 p3 p4 p5 p6 p7 VSS tap_load
 xln n1 n2 n3 n4 n5 n6 n7 VSS tap_load
 .ends ring_pair
@@ -97,7 +98,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(VDD) v(xqc.xvp.r1) v(xqc.xvp.r2) v(xqc.xvp.r3) v(xqc.xvp.r4) v(xqc.xvp.r5) v(xqc.xvp.r6) v(xqc.xvp.r7) v(xqc.xvn.r1) v(xqc.xvn.r2) v(xqc.xvn.r3) v(xqc.xvn.r4) v(xqc.xvn.r5) v(xqc.xvn.r6) v(xqc.xvn.r7) v(xqf.xvp.r1) v(xqf.xvp.r2) v(xqf.xvp.r3) v(xqf.xvp.r4) v(xqf.xvp.r5) v(xqf.xvp.r6) v(xqf.xvp.r7) v(xqf.xvn.r1) v(xqf.xvn.r2) v(xqf.xvn.r3) v(xqf.xvn.r4) v(xqf.xvn.r5) v(xqf.xvn.r6) v(xqf.xvn.r7)
-save v(IREF) v(ibc) v(ibf) v(xdac.vbn) v(xdac.vcas) v(xqc.cm) v(xqf.cm) v(xqc.xvp.xa) v(xqc.xvp.ya) v(xqc.xvp.xb) v(xqc.xvp.yb) v(xqc.xvn.xa) v(xqc.xvn.ya) v(xqc.xvn.xb) v(xqc.xvn.yb) v(xqf.xvp.xa) v(xqf.xvp.ya) v(xqf.xvp.xb) v(xqf.xvp.yb) v(xqf.xvn.xa) v(xqf.xvn.ya) v(xqf.xvn.xb) v(xqf.xvn.yb)
+save v(IREF) v(ibc) v(ibf) v(xdac.vbn) v(xdac.vcas) v(xqc.cm) v(xqf.cm) v(xqc.xrep.xb) v(xqc.xrep.yb) v(xqf.xrep.xb) v(xqf.xrep.yb) v(xqc.xvp.xa) v(xqc.xvp.ya) v(xqc.xvn.xa) v(xqc.xvn.ya) v(xqf.xvp.xa) v(xqf.xvp.ya) v(xqf.xvn.xa) v(xqf.xvn.ya)
 foreach case 0 1 2 3
   alterparam startup_case = $case
   reset
@@ -106,7 +107,7 @@ foreach case 0 1 2 3
   else
     tran 10p 1150n 0 100p
   end
-  wrdata startup_case_$case v(VDD) v(xqc.xvp.r1) v(xqc.xvp.r2) v(xqc.xvp.r3) v(xqc.xvp.r4) v(xqc.xvp.r5) v(xqc.xvp.r6) v(xqc.xvp.r7) v(xqc.xvn.r1) v(xqc.xvn.r2) v(xqc.xvn.r3) v(xqc.xvn.r4) v(xqc.xvn.r5) v(xqc.xvn.r6) v(xqc.xvn.r7) v(xqf.xvp.r1) v(xqf.xvp.r2) v(xqf.xvp.r3) v(xqf.xvp.r4) v(xqf.xvp.r5) v(xqf.xvp.r6) v(xqf.xvp.r7) v(xqf.xvn.r1) v(xqf.xvn.r2) v(xqf.xvn.r3) v(xqf.xvn.r4) v(xqf.xvn.r5) v(xqf.xvn.r6) v(xqf.xvn.r7) v(IREF) v(ibc) v(ibf) v(xdac.vbn) v(xdac.vcas) v(xqc.cm) v(xqf.cm) v(xqc.xvp.xa) v(xqc.xvp.ya) v(xqc.xvp.xb) v(xqc.xvp.yb) v(xqc.xvn.xa) v(xqc.xvn.ya) v(xqc.xvn.xb) v(xqc.xvn.yb) v(xqf.xvp.xa) v(xqf.xvp.ya) v(xqf.xvp.xb) v(xqf.xvp.yb) v(xqf.xvn.xa) v(xqf.xvn.ya) v(xqf.xvn.xb) v(xqf.xvn.yb)
+  wrdata startup_case_$case v(VDD) v(xqc.xvp.r1) v(xqc.xvp.r2) v(xqc.xvp.r3) v(xqc.xvp.r4) v(xqc.xvp.r5) v(xqc.xvp.r6) v(xqc.xvp.r7) v(xqc.xvn.r1) v(xqc.xvn.r2) v(xqc.xvn.r3) v(xqc.xvn.r4) v(xqc.xvn.r5) v(xqc.xvn.r6) v(xqc.xvn.r7) v(xqf.xvp.r1) v(xqf.xvp.r2) v(xqf.xvp.r3) v(xqf.xvp.r4) v(xqf.xvp.r5) v(xqf.xvp.r6) v(xqf.xvp.r7) v(xqf.xvn.r1) v(xqf.xvn.r2) v(xqf.xvn.r3) v(xqf.xvn.r4) v(xqf.xvn.r5) v(xqf.xvn.r6) v(xqf.xvn.r7) v(IREF) v(ibc) v(ibf) v(xdac.vbn) v(xdac.vcas) v(xqc.cm) v(xqf.cm) v(xqc.xrep.xb) v(xqc.xrep.yb) v(xqf.xrep.xb) v(xqf.xrep.yb) v(xqc.xvp.xa) v(xqc.xvp.ya) v(xqc.xvn.xa) v(xqc.xvn.ya) v(xqf.xvp.xa) v(xqf.xvp.ya) v(xqf.xvn.xa) v(xqf.xvn.ya)
 end
 quit
 .endc

@@ -9,9 +9,9 @@ import measure
 
 CASES = 4
 RINGS = [f"{quantizer}.{vco}" for quantizer in ("xqc", "xqf") for vco in ("xvp", "xvn")]
-BIAS_LINES = ["v(iref)", "v(ibc)", "v(ibf)", "v(xdac.vbn)", "v(xdac.vcas)", "v(xqc.cm)", "v(xqf.cm)"] + [
-    f"v({ring}.{node})" for ring in RINGS for node in ("xa", "ya", "xb", "yb")
-]
+BIAS_LINES = ["v(iref)", "v(ibc)", "v(ibf)", "v(xdac.vbn)", "v(xdac.vcas)", "v(xqc.cm)", "v(xqf.cm)"]
+BIAS_LINES += [f"v({ring}.{node})" for ring in RINGS for node in ("xa", "ya")]
+BIAS_LINES += [f"v({quantizer}.xrep.{node})" for quantizer in ("xqc", "xqf") for node in ("xb", "yb")]
 
 # the shortest final window; a ring's window grows to three of its last periods (measure.ring_settle_time)
 FINAL_WINDOW = 40e-9

@@ -21,7 +21,8 @@ rin in_source IN {rsource}
 vcm cm_source 0 {vcm}
 rcm cm_source CM 10k
 
-xv VDD 0 IN CM IBIAS T0 T1 T2 T3 T4 P1 P2 P3 P4 P5 P6 P7 vco
+xv VDD 0 IN IBIAS T0 T1 T2 T3 T4 P1 P2 P3 P4 P5 P6 P7 DB VB NB1 vco
+xr VDD 0 CM VB NB1 T0 T1 T2 T3 T4 DB vco_replica
 
 * sampler inputs and their wire
 cp1 P1 0 5f

@@ -337,3 +337,9 @@ the project. Each case below names the run that now covers it. Figures are from 
      - Inner nodes renamed. A test reads every subcircuit for an inner node that matches a port but
        for case.
      - ``tests/test_netlists.py``. ``make sine`` (the record after the fix is in the README).
+   * - A9
+     - Converter power at tt reaches 12.25 mW with the input at 0 V, while the staircase average read
+       11.76 mW.
+     - low
+     - One replica V-to-I per quantizer, shared by both rings.
+     - ``converter`` prints each level's power; ``power_midscale`` holds 0 V.

@@ -797,3 +797,35 @@ array each 1 us supply ramp takes about 29 minutes at fast, and the bench ran tw
 at a time, so the corner needed about 45 minutes in all. The four cases now run side by side with a
 60-minute time-out, and the bench alone at fast finished in 1280 s (15.17 ns). A whole sign-off run
 with this change has not been made.
+
+Converter power over 12 mW near mid-scale
+-----------------------------------------
+
+The converter bench averaged its power over the whole staircase and read 11.76 mW at tt, within the
+12 mW limit. Two of its four levels sit at 0.9 of full scale, where one ring runs close to fs/2, so
+every tap toggles every clock and its marks hardly change. Held at each level, the converter took
+11.45, 12.22, 12.23 and 11.59 mW at -0.9, -0.3, 0.3 and 0.9 of full scale and 12.25 mW at 0 V
+(converter at tt with each level's power printed, extracted dac_array). A hand-run copy of the deck
+with every block on its own supply showed where it goes. Between -0.9 and 0.3 of full scale the coarse
+dac_flops rose from 0.88 to 1.39 mW and dac_array's VDD from 0.42 to 0.68 mW, the charge of the word
+lines, their wire estimates, the encoder's inputs and the switch latches at each change of a mark.
+These are set by the word wiring and the drawn latch. The VCOs took 5.56 mW at every level, and each
+ring had its own replica V-to-I with its own trimmed legs, so the two replicas of a quantizer drew
+the same current twice.
+
+Each quantizer now has one replica (vco_replica) whose diode drives MSUB in both rings. The devices
+are those of the old replica, so the rings run at the same frequencies (vco at tt, within 0.01 MHz),
+and the replica's noise and mismatch are now common to the two rings and cancel in the difference of
+their counts. The VCOs take 4.89 mW, and the converter 10.78, 11.58, 11.61, 10.91 and 11.57 mW at the
+five levels (the same bench).
+
+A replica at half size in each VCO was tried first and not kept. With half-width legs, and its
+diode trimmed to centre the rings at tt, it moved the ring centres by 8 to 11 MHz up at slow and by
+18 to 23 MHz down at fast. Built from full-width legs with two half legs it still moved them by 6 MHz
+at slow, and its noise, doubled in each ring, raised the fine pair's V-to-I noise by 1.5 dB (VCO
+exploration decks with an ideal IBIAS, not committed).
+
+The first 0 V level of the bench followed the staircase with a step of 0.9 of full scale. That pulled
+a residue node down to 0.33 V and the cascode margin at tt to -13.8 mV, and a six-clock ramp still
+gave -1.2 mV, both below anything the staircase itself does. The input now steps back by 0.6 of full
+scale and then by 0.3, and the smallest margin at tt is 24.2 mV, as on the staircase alone.

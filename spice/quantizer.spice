@@ -33,9 +33,12 @@ xcref VSS ref VSS VSS sg13_lv_nmos w=5u l=3.4u ng=2 m=1
 * input common mode for the replicas
 xcm VSS INP INN cm common_mode
 
-* rings
-xvp VDD VSS INP cm IBIAS T0 T1 T2 T3 T4 p1 p2 p3 p4 p5 p6 p7 vco
-xvn VDD VSS INN cm IBIAS T0 T1 T2 T3 T4 n1 n2 n3 n4 n5 n6 n7 vco
+* rings and their common-mode replica
+* One replica serves both rings, so its current, its noise and its mismatch are common to the pair
+* and cancel in the difference of their counts.
+xvp VDD VSS INP IBIAS T0 T1 T2 T3 T4 p1 p2 p3 p4 p5 p6 p7 db vb nb1 vco
+xvn VDD VSS INN IBIAS T0 T1 T2 T3 T4 n1 n2 n3 n4 n5 n6 n7 db vb_n nb1_n vco
+xrep VDD VSS cm vb nb1 T0 T1 T2 T3 T4 db vco_replica
 
 * taps
 xtap0 VDD VSS CK ref p1 e0 tap
@@ -85,9 +88,12 @@ xcref VSS ref VSS VSS sg13_lv_nmos w=5u l=3.4u ng=2 m=1
 * input common mode for the replicas
 xcm VSS INP INN cm common_mode
 
-* rings
-xvp VDD VSS INP cm IBIAS T0 T1 T2 T3 T4 p1 p2 p3 p4 p5 p6 p7 vco
-xvn VDD VSS INN cm IBIAS T0 T1 T2 T3 T4 n1 n2 n3 n4 n5 n6 n7 vco
+* rings and their common-mode replica
+* One replica serves both rings, so its current, its noise and its mismatch are common to the pair
+* and cancel in the difference of their counts.
+xvp VDD VSS INP IBIAS T0 T1 T2 T3 T4 p1 p2 p3 p4 p5 p6 p7 db vb nb1 vco
+xvn VDD VSS INN IBIAS T0 T1 T2 T3 T4 n1 n2 n3 n4 n5 n6 n7 db vb_n nb1_n vco
+xrep VDD VSS cm vb nb1 T0 T1 T2 T3 T4 db vco_replica
 
 * taps
 xtap0 VDD VSS CK ref p1 e0 tap

@@ -7,7 +7,6 @@ E {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -780 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -760 0 0 {name=p3 lab=IN}
-C {ipin.sym} -400 -740 0 0 {name=p4 lab=CM}
 C {ipin.sym} -400 -720 0 0 {name=p5 lab=IBIAS}
 C {ipin.sym} -400 -700 0 0 {name=p6 lab=T0}
 C {ipin.sym} -400 -680 0 0 {name=p7 lab=T1}
@@ -21,6 +20,9 @@ C {opin.sym} -400 -540 0 0 {name=p14 lab=P4}
 C {opin.sym} -400 -520 0 0 {name=p15 lab=P5}
 C {opin.sym} -400 -500 0 0 {name=p16 lab=P6}
 C {opin.sym} -400 -480 0 0 {name=p17 lab=P7}
+C {ipin.sym} -400 -460 0 0 {name=p18 lab=DB}
+C {opin.sym} -400 -440 0 0 {name=p19 lab=VB}
+C {opin.sym} -400 -420 0 0 {name=p20 lab=NB1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIB w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=IBIAS}
@@ -34,14 +36,14 @@ C {lab_pin.sym} 220 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {2x: centre current, so the slow fine ring keeps three tap edges in the path-2 bench's 21 ns window; at fast the coarse ring then nears fs/2 in that bench} 245 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MBI w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 380 0 0 1 {name=l10 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 420 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {1x into the local NMOS bias} 445 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNB1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 580 0 0 1 {name=l14 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 580 0 0 1 {name=l14 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {NMOS bias diode, L=1u to match the sinks} 645 -40 0 0 0.15 0.15 {}
@@ -50,14 +52,14 @@ C {lab_pin.sym} 1400 -30 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 30 0 0 {name=l30 sig_type=std_logic lab=z}
 T {10k: 0.2 V drop, drain of the V-to-I at VDD-0.2 V} 1445 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MVB w=4u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l31 sig_type=std_logic lab=vb}
-C {lab_pin.sym} -20 160 0 1 {name=l32 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 20 190 0 0 {name=l31 sig_type=std_logic lab=VB}
+C {lab_pin.sym} -20 160 0 1 {name=l32 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 20 130 0 0 {name=l33 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 160 0 0 {name=l34 sig_type=std_logic lab=VDD}
 T {replica of MFA and MFB at their bias current} 45 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MSV w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 130 0 0 {name=l35 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 180 160 0 1 {name=l36 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 220 130 0 0 {name=l35 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 180 160 0 1 {name=l36 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 220 190 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 160 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {20 uA, half the bias diode} 245 120 0 0 0.15 0.15 {}
@@ -79,13 +81,13 @@ C {lab_pin.sym} 820 160 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {39 fixed 3u legs give 1.17 of its current; short L keeps ya light} 845 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 160 0 0 {name=MFA w=4u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 190 0 0 {name=l49 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 980 160 0 1 {name=l50 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 980 160 0 1 {name=l50 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1020 130 0 0 {name=l51 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 1020 160 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {follower closing the sensor loop, holds xa at VDD-0.2 V} 1045 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 160 0 0 {name=MYA w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l53 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 1180 160 0 1 {name=l54 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 1180 160 0 1 {name=l54 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 1220 190 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 160 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {20 uA sensor bias} 1245 120 0 0 0.15 0.15 {}
@@ -107,52 +109,6 @@ C {lab_pin.sym} 180 320 0 1 {name=l66 sig_type=std_logic lab=ua}
 C {lab_pin.sym} 220 350 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 320 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {start-up: pulls ya low while xa is low, so the sensor turns on} 245 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MRP w=20u l=1u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 290 0 0 {name=l69 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 380 320 0 1 {name=l70 sig_type=std_logic lab=CM}
-C {lab_pin.sym} 420 350 0 0 {name=l71 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 420 320 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {same as MIN, biased at CM} 445 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 320 0 0 {name=RDB w=2e-6 l=25.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 290 0 0 {name=l73 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 600 350 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {same as RDA} 645 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=MSB w=100u l=0.25u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 350 0 0 {name=l75 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 780 320 0 1 {name=l76 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 820 290 0 0 {name=l77 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 320 0 0 {name=l78 sig_type=std_logic lab=VDD}
-T {same as MSA} 845 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 320 0 0 {name=MFB w=4u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 350 0 0 {name=l79 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 980 320 0 1 {name=l80 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1020 290 0 0 {name=l81 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1020 320 0 0 {name=l82 sig_type=std_logic lab=VDD}
-T {same as MFA} 1045 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=MYB w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 290 0 0 {name=l83 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1180 320 0 1 {name=l84 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 1220 350 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 320 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {same as MYA} 1245 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=MUPB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 350 0 0 {name=l87 sig_type=std_logic lab=ub}
-C {lab_pin.sym} 1380 320 0 1 {name=l88 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1420 290 0 0 {name=l89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 320 0 0 {name=l90 sig_type=std_logic lab=VDD}
-T {same as MUPA} 1445 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MUNB w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 0 {name=l91 sig_type=std_logic lab=ub}
-C {lab_pin.sym} -20 480 0 1 {name=l92 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 20 510 0 0 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 480 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {same as MUNA} 45 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 480 0 0 {name=MUB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 450 0 0 {name=l95 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 180 480 0 1 {name=l96 sig_type=std_logic lab=ub}
-C {lab_pin.sym} 220 510 0 0 {name=l97 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 480 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {same as MUA} 245 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=MTP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 510 0 0 {name=l99 sig_type=std_logic lab=t0b}
 C {lab_pin.sym} 380 480 0 1 {name=l100 sig_type=std_logic lab=T0}
@@ -279,84 +235,12 @@ C {lab_pin.sym} 1180 800 0 1 {name=l180 sig_type=std_logic lab=t4b}
 C {lab_pin.sym} 1220 770 0 0 {name=l181 sig_type=std_logic lab=la4}
 C {lab_pin.sym} 1220 800 0 0 {name=l182 sig_type=std_logic lab=VDD}
 T {switch, under 10 mV drop} 1245 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MLB w=3u l=0.25u m=39 ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 830 0 0 {name=l183 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1380 800 0 1 {name=l184 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1420 770 0 0 {name=l185 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 800 0 0 {name=l186 sig_type=std_logic lab=VDD}
-T {same as MLA} 1445 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MLB0 w=3u l=0.25u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 990 0 0 {name=l187 sig_type=std_logic lab=lb0}
-C {lab_pin.sym} -20 960 0 1 {name=l188 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 20 930 0 0 {name=l189 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 960 0 0 {name=l190 sig_type=std_logic lab=VDD}
-T {same as MLA0} 45 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 960 0 0 {name=MWB0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 990 0 0 {name=l191 sig_type=std_logic lab=db}
-C {lab_pin.sym} 180 960 0 1 {name=l192 sig_type=std_logic lab=t0b}
-C {lab_pin.sym} 220 930 0 0 {name=l193 sig_type=std_logic lab=lb0}
-C {lab_pin.sym} 220 960 0 0 {name=l194 sig_type=std_logic lab=VDD}
-T {same as MWA0} 245 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 960 0 0 {name=MLB1 w=3u l=0.25u m=2 ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 990 0 0 {name=l195 sig_type=std_logic lab=lb1}
-C {lab_pin.sym} 380 960 0 1 {name=l196 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 420 930 0 0 {name=l197 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 960 0 0 {name=l198 sig_type=std_logic lab=VDD}
-T {same as MLA1} 445 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 960 0 0 {name=MWB1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 990 0 0 {name=l199 sig_type=std_logic lab=db}
-C {lab_pin.sym} 580 960 0 1 {name=l200 sig_type=std_logic lab=t1b}
-C {lab_pin.sym} 620 930 0 0 {name=l201 sig_type=std_logic lab=lb1}
-C {lab_pin.sym} 620 960 0 0 {name=l202 sig_type=std_logic lab=VDD}
-T {same as MWA1} 645 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=MLB2 w=3u l=0.25u m=4 ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 990 0 0 {name=l203 sig_type=std_logic lab=lb2}
-C {lab_pin.sym} 780 960 0 1 {name=l204 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 820 930 0 0 {name=l205 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 960 0 0 {name=l206 sig_type=std_logic lab=VDD}
-T {same as MLA2} 845 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 960 0 0 {name=MWB2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 990 0 0 {name=l207 sig_type=std_logic lab=db}
-C {lab_pin.sym} 980 960 0 1 {name=l208 sig_type=std_logic lab=t2b}
-C {lab_pin.sym} 1020 930 0 0 {name=l209 sig_type=std_logic lab=lb2}
-C {lab_pin.sym} 1020 960 0 0 {name=l210 sig_type=std_logic lab=VDD}
-T {same as MWA2} 1045 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MLB3 w=3u l=0.25u m=8 ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 990 0 0 {name=l211 sig_type=std_logic lab=lb3}
-C {lab_pin.sym} 1180 960 0 1 {name=l212 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1220 930 0 0 {name=l213 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 960 0 0 {name=l214 sig_type=std_logic lab=VDD}
-T {same as MLA3} 1245 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 960 0 0 {name=MWB3 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 990 0 0 {name=l215 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1380 960 0 1 {name=l216 sig_type=std_logic lab=t3b}
-C {lab_pin.sym} 1420 930 0 0 {name=l217 sig_type=std_logic lab=lb3}
-C {lab_pin.sym} 1420 960 0 0 {name=l218 sig_type=std_logic lab=VDD}
-T {same as MWA3} 1445 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=MLB4 w=3u l=0.25u m=16 ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1150 0 0 {name=l219 sig_type=std_logic lab=lb4}
-C {lab_pin.sym} -20 1120 0 1 {name=l220 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 20 1090 0 0 {name=l221 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1120 0 0 {name=l222 sig_type=std_logic lab=VDD}
-T {same as MLA4} 45 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1120 0 0 {name=MWB4 w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1150 0 0 {name=l223 sig_type=std_logic lab=db}
-C {lab_pin.sym} 180 1120 0 1 {name=l224 sig_type=std_logic lab=t4b}
-C {lab_pin.sym} 220 1090 0 0 {name=l225 sig_type=std_logic lab=lb4}
-C {lab_pin.sym} 220 1120 0 0 {name=l226 sig_type=std_logic lab=VDD}
-T {same as MWA4} 245 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1120 0 0 {name=MDB w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1090 0 0 {name=l227 sig_type=std_logic lab=db}
-C {lab_pin.sym} 380 1120 0 1 {name=l228 sig_type=std_logic lab=db}
-C {lab_pin.sym} 420 1150 0 0 {name=l229 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1120 0 0 {name=l230 sig_type=std_logic lab=VSS}
-T {diode for the trimmed replica current} 445 1080 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1120 0 0 {name=MSUB w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1090 0 0 {name=l231 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 580 1120 0 1 {name=l232 sig_type=std_logic lab=db}
+C {lab_pin.sym} 580 1120 0 1 {name=l232 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 620 1150 0 0 {name=l233 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1120 0 0 {name=l234 sig_type=std_logic lab=VSS}
-T {1:1, subtracts the replica from bn} 645 1080 0 0 0.15 0.15 {}
+T {1:1 with the replica's MDB, subtracts the replica current from bn} 645 1080 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1120 0 0 {name=MRD w=10u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1090 0 0 {name=l239 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 980 1120 0 1 {name=l240 sig_type=std_logic lab=bn}
@@ -663,12 +547,6 @@ C {capa.sym} 400 2240 0 0 {name=C9 m=1 value=20f}
 C {lab_pin.sym} 400 2210 0 0 {name=l435 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 400 2270 0 0 {name=l436 sig_type=std_logic lab=VSS}
 T {wire estimate, bias line along the ring} 445 2200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2240 0 0 {name=MUC w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2210 0 0 {name=l737 sig_type=std_logic lab=CM}
-C {lab_pin.sym} 580 2240 0 1 {name=l738 sig_type=std_logic lab=ub}
-C {lab_pin.sym} 620 2270 0 0 {name=l739 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 2240 0 0 {name=l740 sig_type=std_logic lab=VSS}
-T {start-up: holds CM near ground against both 20k while the replica's sensor is off, so the replica pumps no channel charge into CM} 645 2200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2240 0 0 {name=MUI w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2210 0 0 {name=l741 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 780 2240 0 1 {name=l742 sig_type=std_logic lab=ua}

@@ -68,13 +68,58 @@ it). At fast the search ends at code 0. The coarse ring passes 640 MHz at the to
 tt and fast, and an overload is not clipped. Rows marked open stand in `signoff/pending` with their
 reasons and attempts.
 
+### Power
+
+The converter bench prints the power of each of its four staircase levels and of a fifth level at
+0 V, each averaged over the last eight clocks of its 12, as VDD x (I(VDD) + I(INP) + I(INN) +
+I(IREF)). `power_mw` is the worst level, and the project row power_midscale holds the 0 V level.
+Power peaks near mid-scale, because a mark changes most often when its ring runs near a quarter of
+fs, and every change charges a word line pair, its wire, an encoder input and a DAC switch latch. At
+0.9 of full scale one ring runs close to fs/2, its taps toggle every clock and its marks rarely
+change.
+
+| Input, of full scale | -0.9 | -0.3 | 0 | 0.3 | 0.9 |
+|---|---|---|---|---|---|
+| a replica for each ring (revision 3e3ba6e), mW | 11.45 | 12.22 | 12.25 | 12.23 | 11.59 |
+| one replica for each quantizer, mW | 10.78 | 11.58 | 11.57 | 11.61 | 10.91 |
+
+Both rows come from `signoff sim signoff/adc.toml converter --corner tt` with the present bench
+(extracted dac_array, schematics of the other cells, code 7). The blocks below were read at 0.3 of
+full scale in a hand-run copy of the same deck that puts every block on its own supply.
+
+| Block, mW | a replica for each ring | one replica for each quantizer |
+|---|---|---|
+| coarse VCOs and replica | 3.23 | 2.80 |
+| fine VCOs and replica | 2.32 | 2.09 |
+| clock driver | 1.43 | 1.42 |
+| coarse second flip-flops (dac_flop) | 1.39 | 1.39 |
+| dac_array from VDD (switch latches, VCAS leg) | 0.68 | 0.68 |
+| SAFF (28) | 0.85 | 0.85 |
+| first TSPC (28) | 0.30 | 0.30 |
+| fine second TSPC (14) | 0.20 | 0.20 |
+| XOR (28) | 0.17 | 0.17 |
+| REF dividers | 0.13 | 0.13 |
+| INP and INN (DAC units, common-mode dividers) | 0.77 | 0.77 |
+| IREF | 0.80 | 0.80 |
+| total | 12.28 | 11.59 |
+
+Between -0.9 and 0.3 of full scale the coarse dac_flops rise by 0.51 mW and dac_array's VDD by
+0.27 mW, and every other block stays within 0.03 mW.
+
 ### VCO
 
 Each ring is driven by a degenerated NMOS V-to-I whose drain is held at VDD - 0.2 V by a flipped
 voltage follower. The follower's PMOS is mirrored into the ring's bias diode by 39 fixed and 31
 trimmed 3 um legs, an identical replica at the quantizer's common mode is subtracted, and 2 IBIAS
-sets the centre. The NMOS bias line bn drives seven 10 um sinks. MBP copies twice the ring current
-into a 30 um PMOS diode, and its line bp drives seven 15 um sources, so the ring's PMOS side follows
+sets the centre. The replica (vco_replica) is one per quantizer. Its trimmed legs feed one diode,
+MDB, whose gate line drives MSUB in both rings, and it takes its follower's biases from the P ring.
+So the replica's current is drawn once per pair, and its noise and mismatch are common to both
+rings and cancel in the difference of their counts. In an exploration deck (a VCO pair at its DC
+point with an ideal IBIAS, .noise from 10 kHz to 16 MHz at tt) the V-to-I and its mirrors give the
+fine pair 313 uV rms of differential input-referred noise, where a replica for each ring gave
+407 uV. This is an estimate and stays above the 110 uV budget (`vco_noise` in `signoff/pending`).
+The NMOS bias line bn drives seven 10 um sinks. MBP copies twice the ring current into a 30 um PMOS
+diode, and its line bp drives seven 15 um sources, so the ring's PMOS side follows
 a step in about two clocks instead of leaving a tail of several clocks (design failures). There is
 no current cap. Each tap is a small inverter on the ring node followed by a 3 um driver. VLOOP and
 ILOOP are 0 V and 0 A probes where the stability bench breaks the sensor loop.
@@ -122,8 +167,8 @@ and 1.025 at tt and fast with the earlier cell and codes). The V-to-I alone (DC 
 diode's current) accounts for 1.1 to 2.2% of it, and grows with the number of mirror legs, because
 the mirror output's drain moves further with the larger current swing. In the same deck a 42.5 mV
 step at each input moves the count with a centroid of 2.49, 2.55 and 2.86 clocks (2.65 and 3.17 at
-tt and fast before), and each VCO draws 1.00, 0.84 and 1.23 mA (0.83 and 1.03 mA at tt and fast
-before), so the four VCOs take about 0.8 mW more at tt.
+tt and fast before), and each VCO, then with a replica of its own, drew 1.00, 0.84 and 1.23 mA
+(0.83 and 1.03 mA at tt and fast before).
 
 ### DAC unit
 
@@ -359,14 +404,14 @@ about one edge in six. With that mended, the converter took 10.48 mW at tt with 
 ### Start-up
 
 The start-up bench (benches/startup.sp) holds every self-biased block of the converter: the four
-VCOs with their sensors and the quantizers' common-mode networks, and dac_array with the IREF
-source, which biases the DAC and the VCOs' IBIAS lines. Each tap carries a copy of its SAFF's input
+VCOs and the two replicas with their sensors, the quantizers' common-mode networks, and dac_array
+with the IREF source, which biases the DAC and the VCOs' IBIAS lines. Each tap carries a copy of its SAFF's input
 device, which is the load that the sampler presents while the clock is off, and the DAC word is
 held at the coarse code of the input. The supply and the IREF source ramp in 2 ns and in 1 us, with
 the input held at +FS or -FS, which gives four cases. A ring counts as started once every period of
 its internal nodes r1 to r7 stays within 1% of its final frequency, and a bias line (IREF, IBC,
-IBF, vbn, VCAS, both CM nodes, and xa, ya, xb, yb of every VCO) once it stays within 1% of its value
-over the last 40 ns (a ring's window grows to three of its slowest tap's last periods). The bench prints the latest of these times in the worst case, counted from
+IBF, vbn, VCAS, both CM nodes, xa and ya of every VCO, xb and yb of each replica) once it stays
+within 1% of its value over the last 40 ns (a ring's window grows to three of its slowest tap's last periods). The bench prints the latest of these times in the worst case, counted from
 the moment the supply reaches VDD, and fails if a ring stops or never runs. The figures below come
 from `signoff sim signoff/adc.toml startup --corner C` on the schematic with the earlier VCO. The
 sign-off run of f4e1cb1 gives 18.0, 25.9 and 14.4 ns at tt, slow and fast with the present cells.
@@ -523,7 +568,7 @@ yet and parts that are not built yet are listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: vco, saff, tspc, xor, dac_flop, dac_array, clkbuf |
+| xschem/ | leaf cells: vco, vco_replica, saff, tspc, xor, dac_flop, dac_array, clkbuf |
 | layout/ | Magic Tcl layout of dac_array, the GDS fix for its resistors, the picture script |
 | spice/ | quantizer and adc levels, trim codes |
 | benches/ | ngspice decks and the scripts that compute their figures |
