@@ -322,7 +322,7 @@ the project. Each case below names the run that now covers it. Figures are from 
      - The tap chain's short (see the design failures) cost about 1 mW in the VCOs. With it mended,
        the converter took 10.48 mW at tt with the earlier VCO. The faster ring bias (2 IBIAS centre,
        39 fixed legs) and the 10k REF dividers brought it back to 11.58 mW, 3.5% under the limit.
-     - ``converter`` at tt in CI (11.58 mW). VCO power stays open (``vco_power``).
+     - ``converter`` at tt, each level apart (A9). VCO power stays open (``vco_power``).
    * - A8
      - The DAC's cascode gate was the IREF pin net and carried about 2% clock ripple.
      - low

@@ -2,7 +2,8 @@
 * The sensor mirror of every VCO has 39 fixed 3 um legs and as many trimmed legs as the code.
 * trim search (signoff sim on the first drawn dac_array of c415eff, path2 read once settled): tt 7 at 1.003,
 * slow 21 at 1.000, fast 0 at 0.993, where the search ends at the range's end; on the rewired array
-* the sign-off run of 574d056 chose 7, 22 and 0, and path2 reads 0.991, 0.990 and 0.986 with these codes
+* the sign-off runs of 574d056 and dbad8bf chose 7, 22 and 0, and in dbad8bf path2 reads 0.997, 0.984
+* and 0.989 with these codes
 .param trim_tt = 7
 .param trim_slow = 21
 .param trim_fast = 0

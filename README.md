@@ -35,38 +35,35 @@ the fine V-to-I follows), and their count is captured two clocks after that (pat
 
 Figures from the extracted dac_array (the Magic netlist with its wiring capacitance) and the
 schematics of the other cells, with the trim codes 7 (tt), 21 (slow) and 0 (fast). None comes from
-the model yet. CI is the sign-off run of revision 574d056 on a clean clone (`.ci/run` with an empty
-HOME). It ended SIGNOFF FAIL, because the startup bench at fast had not finished within its
-45-minute time-out. Every other missed row stands in `signoff/pending`, and
-`signoff/dac_array.toml` ended SIGNOFF PASS. The startup bench now runs its four cases side by side
-with a 60-minute time-out (revision c976e26); its fast figure below is from `signoff sim
-signoff/adc.toml startup --corner fast` on that revision (1280 s), and the whole of CI has not been run again.
+the model yet. CI is the sign-off run of revision dbad8bf on a clean clone (`.ci/run` with an empty
+HOME), which took 60 minutes. It ended SIGNOFF OPEN for `signoff/adc.toml`, with every missed row
+in `signoff/pending`, and SIGNOFF PASS for `signoff/dac_array.toml`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| staircase_tt, staircase | at most 0.5 LSB | 0.25 | 0.24 | 0.23 | converter |
+| staircase_tt, staircase | at most 0.5 LSB | 0.15 | 0.225 | 0.25 | converter |
 | vco_range | 50 to 640 MHz | 174.2 to 651.5 (open) | 94.8 to 534.2 | 200.8 to 691.5 (open) | vco |
-| path2_gain | 0.97 to 1.03 | 0.991 | 0.990 | 0.986 | path2 |
-| vtoi_stability | at least 45 deg | 73.8 | 72.1 | 81.1 | vtoi_loop |
-| startup | at most 100 ns | 19.6 | 29.2 | 15.2 | startup |
+| path2_gain | 0.97 to 1.03 | 0.997 | 0.984 | 0.989 | path2 |
+| vtoi_stability | at least 45 deg | 73.8 | 72.2 | 81.1 | vtoi_loop |
+| startup | at most 100 ns | 21.3 | 31.0 | 17.0 | startup |
 | dac_noise (85 C) | at most 80 uV | 68.5 | 73.6 | 61.8 | dac_noise |
 | dac_mismatch | sigma/mean at most 3% | 1.06% (30 samples) | | | dac_mismatch |
-| dac_headroom | at least 0 mV at slow | 24.3 | 12.5 | 8.8 (row not at fast) | converter |
-| power | at most 12 mW at tt | 11.76 | 9.26 | 15.18 | converter |
-| path2_rejection (project) | at least 30 dB | 31.6 | 21.6 (open) | 31.0 | path2_step |
+| dac_headroom | at least 0 mV at slow | 24.2 | 13.9 | 12.5 (row not at fast) | converter |
+| power, worst level | at most 12 mW at tt | 11.61 | 9.42 | 14.78 | converter |
+| power_midscale (project) | at most 12 mW at tt | 11.57 | 9.42 | 14.75 | converter |
+| path2_rejection (project) | at least 30 dB | 31.8 | 21.6 (open) | 31.1 | path2_step |
 | trim_headroom (project) | code 2 to 29 | 7 | 22 | 0 (open) | trim |
 
-All figures but fast start-up are from that CI run, whose sign-off step took 4280 s on eight cores
-while a shortened transistor sine record ran beside it, over the 30-minute aim. The encoder pairs the
-coarse word with the fine word five clocks later, and the staircase window starts six clocks after
-each level (three pipeline clocks and three clocks of fine path). On the schematic DAC (revision
-f4e1cb1) path2_rejection read 33.9, 25.6 and 32.2 dB. On the drawn array the slow path-2 step
-answers 3.81 clocks after the launch with a settled gain of 0.950, where the path2 bench reads 0.990
-with the same code, which leaves 21.6 dB at a pairing of three clocks. The trim search chose 22 at
-slow on the final array, and 21, chosen on the first drawn array, is listed (path2 reads 0.990 with
-it). At fast the search ends at code 0. The coarse ring passes 640 MHz at the top of full scale at
-tt and fast, and an overload is not clipped. Rows marked open stand in `signoff/pending` with their
-reasons and attempts.
+The sign-off step took 3561 s on eight cores while the transistor sine record ran beside it, over
+the 30-minute aim. The encoder pairs the coarse word with the fine word five clocks later, and the
+staircase window starts six clocks after each level (three pipeline clocks and three clocks of fine
+path). On the schematic DAC (revision f4e1cb1) path2_rejection read 33.9, 25.6 and 32.2 dB. On the
+drawn array the slow path-2 step answers 3.80 clocks after the launch with a settled gain of 0.949,
+where the path2 bench reads 0.984 with the same code, which leaves 21.6 dB at a pairing of three
+clocks. The trim search chose 22 at slow on the final array, and 21, chosen on the first drawn
+array, is listed. At fast the search ends at code 0. The coarse ring passes 640 MHz at the top of
+full scale at tt and fast, and an overload is not clipped. Rows marked open stand in
+`signoff/pending` with their reasons and attempts.
 
 ### Power
 
@@ -456,6 +453,7 @@ show its spectrum's shape. The encoder is not co-simulated.
 | the same run, words paired at five clocks (the encoder's present pairing, applied by the post script) | 43.6 dB | 43.9 dB | 47.6 dB | 48.0 dB | same run |
 | cells and tt code of f4e1cb1 (latched DAC switch drivers, present VCO, code 8, words paired at five clocks) | 59.9 dB | 60.8 dB | 39.8 dB | 42.4 dB | 6143 s |
 | c415eff, first drawn dac_array (extracted), code 8 | 45.3 dB | 48.3 dB | 38.8 dB | 42.8 dB | 7570 s |
+| dbad8bf, rewired dac_array (extracted), one replica per quantizer, code 7 | 53.7 dB | 54.7 dB | 45.3 dB | 47.7 dB | 6575 s |
 
 The first record missed the 55 dB aim by far. Its coarse word had a flat noise floor instead of a
 first-order shaped one, which led to the shorted tap chain of the design failures. With the chain
@@ -491,14 +489,19 @@ harmonic, and 0.24 mV once the number of units changing side in each clock is in
 drawn array's wiring brought back a load on the residue that changes with the data. That array's
 residue lines coupled 24 and 21 fF to their own cascode gate lines and RESN 9 fF more to vcasp, and
 its switch gate lines carried 24 to 26 fF each. The rewired array (DAC array layout, above) cut these
-to 11, 11, 1 and 14 to 18 fF. Its full record was not run in this revision, because one record takes
-over two hours on one core. A shortened record was run by hand instead, from the sine deck of
-`make sine` with 512 samples and one cycle of the tone (2.5 MHz), the extracted netlist of revision
-c6993a6 (the rewired array with 0.1 pF on IREF) and code 7, about 65 minutes. Its post is the sine
-post script with those two numbers changed. The sum gives 53.3 dB SNDR and 59.0 dB SFDR (third
-harmonic -59.0 dBc), the coarse word 44.7 dB and the fine word 23.3 dB. The third harmonic fell by
-11 dB against the first drawn array. The SNDR is still under the 55 dB aim, and it is not directly
-comparable with the full records above (another tone and half the samples).
+to 11, 11, 1 and 14 to 18 fF.
+
+The record on the rewired array, with one replica per quantizer (the cells of revision dbad8bf,
+code 7), gives 53.7 dB SNDR and 54.7 dB SFDR for the sum, limited by its third harmonic
+(-54.7 dBc). The coarse word alone gives 45.3 dB SNDR with a third harmonic of -47.7 dBc, and the
+fine word 25.1 dB against its own fundamental. Against the first drawn array the sum gains 8.4 dB
+and its third harmonic falls by 6.4 dB, but path 2 still cancels only 7 dB of the coarse word's
+third harmonic, and the sum misses the 55 dB aim. The residue fit of the earlier records was not
+run on it. Before it, a shortened record had been run by hand on the rewired array with a replica
+for each ring (the sine deck with 512 samples and one cycle of a 2.5 MHz tone, extracted netlist of
+revision c6993a6, code 7, about 65 minutes), which gave 53.3 dB SNDR and 59.0 dB SFDR for the sum
+and 44.7 dB for the coarse word. Another tone and half the samples make it not directly comparable
+with the full records.
 
 ### Crossed corners
 
