@@ -12,10 +12,10 @@ LEVELS = [-0.9, -0.3, 0.3, 0.9]
 CLOCKS_PER_LEVEL = 12
 AVERAGED = 8
 
-# Each level's power is averaged over the last eight whole clocks of the level. A level is keyed by
-# its value and the clock, counted from FIRST_EDGE, half a period before which the input reaches it.
-# The 0 V level follows the staircase (converter.sp, zero_start).
-POWER_LEVELS = [(-0.9, 0), (-0.3, 12), (0.3, 24), (0.9, 36), (0.0, 56)]
+# power of each level over its last eight whole clocks; a level is its value and the clock, counted
+# from FIRST_EDGE, that its input change precedes by half a period (0 V: converter.sp, zero_start)
+ZERO_START = 56
+POWER_LEVELS = [(level, CLOCKS_PER_LEVEL * index) for index, level in enumerate(LEVELS)] + [(0.0, ZERO_START)]
 
 # bias lines and the samplers' thresholds
 BIAS_LINES = ("v(iref)", "v(xadc.xdac.vbn)", "v(xadc.ibc)", "v(xadc.ibf)", "v(xadc.xqc.cm)", "v(xadc.xqf.cm)",
