@@ -343,3 +343,9 @@ the project. Each case below names the run that now covers it. Figures are from 
      - low
      - One replica V-to-I per quantizer, shared by both rings.
      - ``converter`` prints each level's power; ``power_midscale`` holds 0 V.
+   * - A10
+     - With its corner's code held, path-2 gain misses 3% at other supplies and temperatures (0.913
+       at tt, -20 C, 1.08 V).
+     - medium
+     - None yet; a start-up gain calibration would follow them.
+     - ``path2`` with ``--at`` (Crossed corners); ``path2_gain_crossings``.

@@ -43,7 +43,7 @@ in `signoff/pending`, and SIGNOFF PASS for `signoff/dac_array.toml`.
 |---|---|---|---|---|---|
 | staircase_tt, staircase | at most 0.5 LSB | 0.15 | 0.225 | 0.25 | converter |
 | vco_range | 50 to 640 MHz | 174.2 to 651.5 (open) | 94.8 to 534.2 | 200.8 to 691.5 (open) | vco |
-| path2_gain | 0.97 to 1.03 | 0.997 | 0.984 | 0.989 | path2 |
+| path2_gain (open at crossings) | 0.97 to 1.03 | 0.997 | 0.984 | 0.989 | path2 |
 | vtoi_stability | at least 45 deg | 73.8 | 72.2 | 81.1 | vtoi_loop |
 | startup | at most 100 ns | 21.3 | 31.0 | 17.0 | startup |
 | dac_noise (85 C) | at most 80 uV | 68.5 | 73.6 | 61.8 | dac_noise |
@@ -505,10 +505,11 @@ with the full records.
 
 ### Crossed corners
 
-The crossings that the specification's ranges allow are in `signoff/records/adc_crossed.toml`, each
-with the trim code of its transistor corner, and `make crossed` runs the shortest bench of each
-block there. Figures from `signoff sim signoff/records/adc_crossed.toml BENCH --corner C`, with the
-cells of f4e1cb1 and the DAC's schematic (its wire-load estimates included), before the DAC was drawn.
+Seven crossings that the specification's ranges allow are recorded in
+`signoff/records/adc_crossed.toml`, each with the trim code of its transistor corner, and
+`make crossed` runs the shortest bench of each block there. Figures from
+`signoff sim signoff/records/adc_crossed.toml BENCH --corner C`, with the cells of f4e1cb1 and the
+DAC's schematic (its wire-load estimates included), before the DAC was drawn.
 
 | Crossing | vtoi_loop margin | dac_noise (85 C) | path2_step rejection (gain, centroid) | startup | vco range (overload) | dac_headroom sink, cascode at the floor |
 |---|---|---|---|---|---|---|
@@ -526,6 +527,16 @@ the ring gain that the code was set for), and path 2's delay spreads from 2.65 c
 -20 C to 4.08 clocks at ss and 85 C, so a single pairing of three clocks leaves 17.7 to 34.7 dB.
 The coarse ring passes 640 MHz at the top of full scale at four crossings, as at tt and fast, and
 with slow's code 23 and passives at bcs its bottom falls to 40.6 MHz, under the 50 MHz of vco_range.
+
+With the held code, path-2 gain also misses 3% with typical and with fast transistors at -20 C and
+1.08 V (0.913 and 0.967), and with slow transistors at 85 C and 1.32 V (1.091), where the coarse
+ring also passes 640 MHz (655.9 MHz, and 671.1 MHz at ff, -20 C and 1.08 V). These three are not in
+the record. They come from the cells of dbad8bf with the extracted dac_array, each run as
+
+    signoff sim signoff/adc.toml path2 vco --corner tt --at vdd=1.08 --at temp=-20
+
+(`--corner fast` with 1.08 V and -20 C, `--corner slow` with 1.32 V and 85 C), which keeps the
+passives and the trim code of the transistor corner. No other crossing was run.
 
 The dac_headroom bench has no converter run at the crossings to give their lowest residue, so each
 crossing is judged at the floor of its transistor corner (0.35 V for ss, 0.40 V for ff, 0.38 V for sf
@@ -545,7 +556,9 @@ mended. The chain sweep (`make chain`) covers the flip-flops at ss and 85 C, ff 
 | T0..T4 | input | static VCO-gain trim, code 0 to 31, mirror of (37 + code) legs of 3 um |
 | C0..C13, F0..F13 | output | coarse and fine toggle words to the encoder |
 
-The trim code of each corner is listed in `spice/trim_codes.spice`.
+The trim code of each corner is listed in `spice/trim_codes.spice`. A listed code holds path-2 gain
+within 3% only at its own corner's supply and temperature. With the code held, path-2 gain fails 3%
+at other supplies and temperatures (Crossed corners).
 
 ## Tools and commands
 
