@@ -531,7 +531,8 @@ with slow's code 23 and passives at bcs its bottom falls to 40.6 MHz, under the 
 With the held code, path-2 gain also misses 3% with typical and with fast transistors at -20 C and
 1.08 V (0.913 and 0.967), and with slow transistors at 85 C and 1.32 V (1.091), where the coarse
 ring also passes 640 MHz (655.9 MHz, and 671.1 MHz at ff, -20 C and 1.08 V). These three are not in
-the record. They come from the cells of dbad8bf with the extracted dac_array, each run as
+the record. They come from the extracted dac_array and the schematics of the other cells of dbad8bf,
+each run as
 
     signoff sim signoff/adc.toml path2 vco --corner tt --at vdd=1.08 --at temp=-20
 
@@ -556,9 +557,9 @@ mended. The chain sweep (`make chain`) covers the flip-flops at ss and 85 C, ff 
 | T0..T4 | input | static VCO-gain trim, code 0 to 31, mirror of (37 + code) legs of 3 um |
 | C0..C13, F0..F13 | output | coarse and fine toggle words to the encoder |
 
-The trim code of each corner is listed in `spice/trim_codes.spice`. A listed code holds path-2 gain
-within 3% only at its own corner's supply and temperature. With the code held, path-2 gain fails 3%
-at other supplies and temperatures (Crossed corners).
+The trim code of each corner is listed in `spice/trim_codes.spice`. A listed code is chosen at its
+own corner's supply and temperature, where it holds path-2 gain within 3%. With the code held,
+path-2 gain fails 3% at other supplies and temperatures that were run (Crossed corners).
 
 ## Tools and commands
 
